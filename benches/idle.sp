@@ -1,0 +1,43 @@
+idle current in the ground phase
+* supplies: VDD ramps first, then VDD_LV
+Vdd vdd_src 0 pwl(0 0 1u {vdd})
+Rdd vdd_src vdd 1
+Vddlv vddlv_src 0 pwl(0 0 1.2u 0 1.5u {vdd_lv})
+Rddlv vddlv_src vdd_lv 1
+
+* one reference pulse, then ground held
+Vi1 i1_src 0 pwl(0 0 2000n 0 2000.5n {vdd_lv} 2030n {vdd_lv} 2030.5n 0)
+Vi2 i2_src 0 pwl(0 0 2030n 0 2030.5n {vdd_lv} 2060n {vdd_lv} 2060.5n 0)
+Vi3 i3_src 0 pwl(0 0 2060n 0 2060.5n {vdd_lv})
+Ri1 i1_src i1 1k
+Ri2 i2_src i2 1k
+Ri3 i3_src i3 1k
+
+* tester lines idle, as with TE low
+Rs1 s1 0 1k
+Rs2 s2 0 1k
+Rs3 s3 0 1k
+Rrst div_rst 0 1k
+Rclk cmp_clk 0 1k
+Rvref vref 0 50
+Cvref vref 0 20p
+
+* pulser
+.include $ROOT/cells/pulser.spice
+Xdut i1 i2 i3 s1 s2 s3 out vref div_rst cmp_clk cmp_out vdd vdd_lv 0 pulser
+
+* bench CMUT
+Ccmut out 0 2p
+Rm out m1 2k
+Lm m1 m2 0.92m
+Cm m2 0 0.4p
+
+.control
+set num_threads=1
+tran 1n 8u 0 20n
+meas tran idd avg i(vdd) from=7u to=8u
+meas tran iddlv avg i(vddlv) from=7u to=8u
+let current_ua = -(idd + iddlv)*1e6
+print current_ua
+.endc
+.end

@@ -1,0 +1,38 @@
+* bootstrap stage
+.subckt boot CT CB G1 G2B GPAB GPB SETON VDD VSS
+
+* flying capacitor
+XCF1 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF2 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF3 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF4 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF5 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF6 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF7 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF8 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF9 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF10 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF11 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF12 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+CBOT CB VSS 0.3p $ estimate: MIM bottom plate and CB wiring to substrate
+
+* bottom plate switches
+XM1 CB G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ 12 ohm at ss_hot keeps the fall's return drop on CB small
+XM2 CB G2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74 $ 170 ohm lifts CB in about 2 ns
+
+* charging chain in the switched well
+XMPA MID GPAB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 70 ohm each, chain under 160 ohm at ss_hot
+XMPB CT GPB MID NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ gate held at CB in supply, at CT in doubled
+
+* well switch
+XMWA NW GPB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to VDD whenever MPb is on
+XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to OUT from SETON low until the lift is over
+CNW NW VSS 0.15p $ estimate: switched n-well to substrate and wiring
+
+* MWb gate: VDD while SETON is high, CB otherwise
+XMGI SETONB SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
+XMGIP SETONB SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
+XMGU GW SETONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MWb off while NW sits at VDD
+XMGN GW SETONB CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes CB near VSS at the start of doubled
+XMGP GW SETON CB VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes CB near VDD after the lift
+.ends
