@@ -1,0 +1,26 @@
+# wespulse-doubler
+PYTHON ?= python3
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: pulse test measure-test signoff readme
+
+pulse:
+	signoff sim signoff/pulser.toml pulse --corner tt
+	$(PYTHON) scripts/plot_pulse.py build/signoff/pulser.sim.pulse/spec/pulse/tt/pulse.dat doc/plots/pulse_tt.png
+
+measure-test:
+	$(PYTHON) -m pytest -q tests/cases
+
+signoff:
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  signoff run $$config || status=1; \
+	done; exit $$status
+
+test: measure-test signoff
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+readme:
+	$(PYTHON) scripts/results_table.py build/signoff/pulser/spec/values.csv
