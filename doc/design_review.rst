@@ -1,0 +1,151 @@
+Design review
+=============
+
+The architecture was reviewed before any circuit was designed, by reviewers who
+had no part in it and worked concrete cases through it by hand and with the
+PDK's models. A second reading of the plan and the specification added cases
+R2-1 to R2-3. Each finding below carries its failing case, its severity, the
+fix taken and the test or run that covers it now. "Pending" means the part or
+the run does not exist yet, and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 28 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR-1
+     - Every pulse starts T1 with Cf empty and the latch unpowered, so a set
+       pulse cannot write it and MPb's gate is dragged up with OUT. OUT
+       stalls near 0.8 VDD.
+     - breaks limits
+     - SETON is a level while M1 is on and holds GPB at CB through a
+       cascoded pull-down. It drops with MPa at supply to doubled.
+     - Pulse bench prints ``gpb_t1_v`` (GPB - CB at the end of each T1);
+       rows function_tt, startup, mismatch_no_upset.
+   * - DR-2
+     - The divider's top capacitor carries about 8.5 V at 5.0 V, above the
+       MIM's 5.0 V valid range.
+     - damages a device
+     - Ct is two MIM units in series, with the midpoint reset along with TAP.
+     - Stress bench prints ``vmim_max_v`` at 5.0 V on every corner; row
+       mim_stress.
+   * - DR-3
+     - Kickback of a large input pair onto the floating TAP facing a stiff
+       VREF gives a 9 to 18 mV differential error at the strobe.
+     - breaks limits
+     - VREF is sampled onto a replica of the divider that opens with DIV_RST,
+       so both comparator inputs are matched floating nodes.
+     - Trip bench prints ``kick_mv``; rows trip_supply and trip_doubled.
+   * - DR-4
+     - A plain pfet_01v8 pair at ss_cold, 1.62 V, takes inputs only up to
+       0.35 to 0.59 V, below the doubled screen at k = 0.1.
+     - breaks limits
+     - k is chosen from the measured input range of a low-threshold pair.
+     - Comparator block bench at ss_cold (``cm_max_v``); trip bench at
+       ss_cold and at 5.0 V with VDD_LV 1.62 V (rows trip_*_hv).
+   * - DR-5
+     - The CMUT's motional arm takes about 20 pJ per pulse, and pulses 500 ns
+       apart ring in phase.
+     - breaks a limit
+     - Pulses are 2.5 us apart, the largest of three is reported, and the
+       driven gate is kept near 0.8 pF.
+     - Pulse bench ``energy_nj``, integrated from both supplies over each
+       pulse's full period; row energy.
+   * - DR-6
+     - A well switch gated from VDD and OUT lets the p+ junctions forward-bias
+       by a threshold at every lift.
+     - latch-up risk, breaks a limit
+     - MWa's gate is GPB. MWb's gate is a node that is VDD while SETON is
+       high and follows CB otherwise (see R2-1).
+     - Stress bench ``nw_forward_v`` at 5.0 V on every corner; row
+       well_forward.
+   * - DR-7
+     - The divider takes its zero wherever OUT floats when the reset opens,
+       so after an I1-only pulse the supply screen rejects a good part.
+     - breaks a limit in test
+     - The sequencer holds S3 for four periods and releases DIV_RST one period
+       before S1.
+     - Pending: the test sequencer and its bench are not built yet.
+   * - DR-8
+     - The supply strobe 10 ns before T1 ends sees 0.92 to 0.97 VDD at ss_hot.
+     - margin
+     - CMP_CLK rises on the edge where S1 falls.
+     - Pending: the test sequencer is not built yet.
+   * - DR-9
+     - A free-running sequence leaves too little time for the tester to move
+       VREF.
+     - margin
+     - Pulses are paced by a rising edge on TDI.
+     - Pending: the test sequencer is not built yet.
+   * - DR-10
+     - The counted runs come close to the 30 minute CI aim.
+     - misses the CI aim
+     - The trip rows use a tdiv and cmp block bench, and the runs are counted.
+     - README's CI time table, from the run that made it.
+   * - DR-11
+     - A doubled phase without a supply phase first reverses Cf by up to 0.7 V.
+     - wording
+     - The reversal stays under two junction drops.
+     - Stress bench, case "doubled without supply", at every corner.
+   * - DR-12
+     - The cap corners move the MIM's edge bias too.
+     - margin
+     - Cf units of 25 um or more (30 um by 27.8 um).
+     - Pending: the model reads Cf from the corner's netlist, and the model is
+       not built yet.
+   * - DR-13
+     - A PMOS-only latch leaves GPBB floating in doubled, and coupling can flip
+       it.
+     - damages a device
+     - The latch is CMOS on CT and CB, its NMOS in an isolated p-well at CB.
+     - Pulse bench ``gpbb_t2_v`` and ``hs_upsets``; rows function,
+       mismatch_no_upset.
+   * - DR-14
+     - SETON asserted while CB is still at VDD pulls a latch gate VDD plus a
+       diode below CT.
+     - breaks a limit
+     - SETON rises only after M1 has pulled CB to VSS, and the pull-down is
+       current-limited.
+     - Stress bench at 5.0 V on every corner; row gate_stress.
+   * - DR-15
+     - Cf's discharge current returns through M1 on every fall, so CB goes
+       about 0.5 V below VSS.
+     - margin, substrate injection
+     - M1 is 200 um wide (12 ohm at ss_hot).
+     - Stress bench ``cb_under_v`` at 5.0 V on every corner; row cb_under.
+   * - DR-16
+     - MPa and M3 overlapping at supply to ground shoot about 22 mA.
+     - margin
+     - MPa turns off before M3 turns on.
+     - Drive-path block bench gap ``supply to ground``; stress bench
+       two-level pulse.
+   * - R2-1
+     - Ground phase: with OUT, CT and CB at 0 the latch is unpowered and
+       GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD
+       through MWa) to OUT, 1.5 mA through the stack for the whole phase.
+     - breaks a limit
+     - MWb's gate is a node of its own in the boot block, held at VDD while
+       SETON is high and passed to CB through a transmission gate while SETON
+       is low, so it is low before the lift and follows CB after it.
+     - Idle bench ``current_ua`` in a settled ground phase at every corner;
+       row ground_no_path. Energy is integrated over the full period.
+   * - R2-2
+     - With TE low, an asserted DIV_RST grounds Ct's midpoint and TAP, so one
+       MIM unit of Ct carries the whole doubled output.
+     - damages a device
+     - DIV_RST is low whenever TE is low and may be high only in the ground
+       phase. The stress bench drives DIV_RST low, as the sequencer will with
+       TE low.
+     - Stress bench ``vmim_max_v``; row mim_stress. The sequencer's rule is
+       pending with the sequencer.
+   * - R2-3
+     - The serial frame has no defined first bit, so a tester that starts on
+       the first TCK edge after TE loses two bits to the reset synchroniser.
+     - breaks a limit in test
+     - A start bit of 1 before the 16 TDI bits and before the three TDO flags,
+       with the sampling edges stated.
+     - Pending: the test sequencer is not built yet.
