@@ -26,13 +26,14 @@ XMPB CT GPB MID NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.
 
 * well switch
 XMWA NW GPB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to VDD whenever MPb is on
-XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to OUT from SETON low until the lift is over
+XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ NW follows OUT closely through the lift and the drop back to VDD
 CNW NW VSS 0.15p $ estimate: switched n-well to substrate and wiring
 
-* MWb gate: VDD while SETON is high, CB otherwise
+* MWb gate: VDD while SETON is high, CB through the doubled phase
 XMGI SETONB SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMGIP SETONB SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
 XMGU GW SETONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MWb off while NW sits at VDD
-XMGN GW SETONB CB VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes CB near VSS at the start of doubled
-XMGP GW SETON CB VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ passes CB near VDD after the lift
+XMGN GW SETONB GX VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes CB near VSS at the start of doubled
+XMGS GX GPB CB CB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only once the latch holds GPB at CT, so an empty Cf keeps NW at VDD; p-well at CB
+XMGP GW G2B CB VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follows CB up while M2 is on, and opens before CB falls
 .ends
