@@ -1,13 +1,13 @@
 drive path: decode, shifters and non-overlap
-* supplies: VDD ramps first, then VDD_LV
+* ramp VDD first, then VDD_LV
 Vdd vdd_src 0 pwl(0 0 1u {vdd})
 Rdd vdd_src vdd 1
 Vddlv vddlv_src 0 pwl(0 0 1.5u 0 2.5u {vdd_lv})
 Rddlv vddlv_src vdd_lv 1
 
-* phase pins
-* reference 3.0 us, third level 3.3 us, two level 3.6 us,
-* doubled alone 3.8 us, ground then supply 4.0 us
+* drive the phase pins
+* Pulses start at 3.0 us (reference), 3.3 us (third level), 3.6 us (two
+* level), 3.8 us (doubled alone) and 4.0 us (ground, then supply).
 .param te=0.5n h={vdd_lv}
 Vi1 i1_src 0 pwl(0 0 3000n 0 '3000n+te' h 3030n h '3030n+te' 0
 + 3300n 0 '3300n+te' h 3330n h '3330n+te' 0 3360n 0 '3360n+te' h 3390n h '3390n+te' 0
@@ -24,19 +24,19 @@ Ri1 i1_src i1 1k
 Ri2 i2_src i2 1k
 Ri3 i3_src i3 1k
 
-* sequencer lines low
+* hold the sequencer lines low
 Rs1 s1 0 1k
 Rs2 s2 0 1k
 Rs3 s3 0 1k
 
-* decode, shifters and non-overlap
+* place decode, shifters and nov
 Xdecode i1 i2 i3 s1 s2 s3 req_s_lv req_d_lv req_g_lv vdd_lv 0 decode
 Xls_s req_s_lv req_s req_sb vdd_lv vdd 0 ls_hv
 Xls_d req_d_lv req_d req_db vdd_lv vdd 0 ls_hv
 Xls_g req_g_lv req_g req_gb vdd_lv vdd 0 ls_hv
 Xnov req_s req_d req_g g1 g2b gpab seton setoff g3 g4 vdd 0 nov
 
-* gate loads (estimates of the switches they drive)
+* load the gates
 Cg1 g1 0 0.33p $ estimate: M1, nfet 200 um
 Cg2b g2b 0 0.06p $ estimate: M2, pfet 40 um
 Cgpab gpab 0 0.15p $ estimate: MPa, pfet 100 um
@@ -47,33 +47,35 @@ Csetoff setoff 0 0.02p $ estimate: latch reset device
 
 .control
 set num_threads=1
-save v(vdd) v(vdd_lv) v(vdd_src) v(vddlv_src) i(vdd) i(vddlv) v(g1) v(g2b) v(gpab) v(seton) v(setoff) v(g3) v(g4) v(req_s) v(req_d) v(req_g)
+save v(i1) v(i3) v(vdd) v(vdd_lv) v(vdd_src) v(vddlv_src) i(vdd) i(vddlv) v(g1) v(g2b) v(gpab) v(seton) v(setoff) v(g3) v(g4) v(req_s) v(req_d) v(req_g)
 tran 20p 4150n 0 0.1n
 
-* thresholds from the settled supply
+* take thresholds from the settled supplies
 meas tran vdd_v find v(vdd) at=2900n
 let vh = vdd_v/2
 let v10 = vdd_v*0.1
 let v90 = vdd_v*0.9
+meas tran vdd_lv_v find v(vdd_lv) at=2900n
+let vh_lv = vdd_lv_v/2
 
-* off phase after each ramp
+* check the off phase after each ramp
 meas tran pu_g1 find v(g1) at=1400n
 meas tran pu_g2b find v(g2b) at=1400n
 meas tran pu_gpab find v(gpab) at=1400n
 meas tran pu_seton find v(seton) at=1400n
 meas tran pu_setoff find v(setoff) at=1400n
 meas tran pu_g3 find v(g3) at=1400n
-let pu1 = (pu_g1 > v90) & (pu_g2b > v90) & (pu_gpab > v90) & (pu_seton > v90) & (pu_setoff < v10) & (pu_g3 < v10)
+let pu1 = (pu_g1 gt v90) & (pu_g2b gt v90) & (pu_gpab gt v90) & (pu_seton gt v90) & (pu_setoff lt v10) & (pu_g3 lt v10)
 meas tran pu_g1 find v(g1) at=2900n
 meas tran pu_g2b find v(g2b) at=2900n
 meas tran pu_gpab find v(gpab) at=2900n
 meas tran pu_seton find v(seton) at=2900n
 meas tran pu_setoff find v(setoff) at=2900n
 meas tran pu_g3 find v(g3) at=2900n
-let pu2 = (pu_g1 > v90) & (pu_g2b > v90) & (pu_gpab > v90) & (pu_seton > v90) & (pu_setoff < v10) & (pu_g3 < v10)
+let pu2 = (pu_g1 gt v90) & (pu_g2b gt v90) & (pu_gpab gt v90) & (pu_seton gt v90) & (pu_setoff lt v10) & (pu_g3 lt v10)
 let powerup_ok = pu1 & pu2
 
-* supply to doubled, reference pulse
+* time supply to doubled
 let t_gpab = -1
 let t_seton = -1
 let t_setoff_r = -1
@@ -92,7 +94,7 @@ let gap_setoff_g1_ns = (t_g1 - t_setoff_f)*1e9
 let gap_g1_g2b_ns = (t_g2b - t_g1)*1e9
 let setoff_width_ns = (t_setoff_f - t_setoff_r)*1e9
 
-* edges, reference pulse
+* time the edges
 let t_a = -1
 let t_b = 1
 meas tran t_a when v(g2b)=$&v90 fall=1 td=3025n
@@ -114,7 +116,7 @@ meas tran t_a when v(g3)=$&v10 rise=1 td=3055n
 meas tran t_b when v(g3)=$&v90 rise=1 td=3055n
 let g3_rise_ns = (t_b - t_a)*1e9
 
-* doubled to ground, reference pulse
+* time doubled to ground
 let t_g2b = -1
 let t_g1 = -1
 let t_seton = -1
@@ -127,7 +129,7 @@ let gap_g2b_g1_dg_ns = (t_g1 - t_g2b)*1e9
 let gap_g1_seton_dg_ns = (t_seton - t_g1)*1e9
 let gap_seton_g3_dg_ns = (t_g3 - t_seton)*1e9
 
-* doubled to supply, third level
+* time doubled to supply
 let t_g2b = -1
 let t_g1 = -1
 let t_seton = -1
@@ -140,7 +142,7 @@ let gap_g2b_g1_ds_ns = (t_g1 - t_g2b)*1e9
 let gap_g1_seton_ds_ns = (t_seton - t_g1)*1e9
 let gap_seton_gpab_ds_ns = (t_gpab - t_seton)*1e9
 
-* supply to ground, third level and two level
+* time supply to ground, twice
 let t_gpab = -1
 let t_g3 = -1
 meas tran t_gpab when v(gpab)=$&vh rise=1 td=3385n
@@ -152,7 +154,7 @@ meas tran t_gpab when v(gpab)=$&vh rise=1 td=3625n
 meas tran t_g3 when v(g3)=$&vh rise=1 td=3625n
 let gap_gpab_g3_sg2_ns = (t_g3 - t_gpab)*1e9
 
-* off to doubled and back, doubled alone
+* time off to doubled and back
 let t_seton = -1
 let t_setoff_r = -1
 let t_setoff_f = -1
@@ -175,14 +177,26 @@ meas tran t_seton when v(seton)=$&vh rise=1 td=3825n
 let gap_g2b_g1_do_ns = (t_g1 - t_g2b)*1e9
 let gap_g1_seton_do_ns = (t_seton - t_g1)*1e9
 
-* ground to supply
+* time ground to supply
 let t_g3 = -1
 let t_gpab = -1
 meas tran t_g3 when v(g3)=$&vh fall=1 td=4025n
 meas tran t_gpab when v(gpab)=$&vh fall=1 td=4025n
 let gap_g3_gpab_gs_ns = (t_gpab - t_g3)*1e9
 
-* order verdict
+* time pin to first move
+let t_a = -1
+let t_b = 1
+meas tran t_a when v(i1)=$&vh_lv rise=1 td=2990n
+meas tran t_b when v(gpab)=$&vh fall=1 td=2990n
+let latency_s_ns = (t_b - t_a)*1e9
+let t_a = -1
+let t_b = 1
+meas tran t_a when v(i3)=$&vh_lv rise=1 td=3055n
+meas tran t_b when v(g2b)=$&vh rise=1 td=3055n
+let latency_g_ns = (t_b - t_a)*1e9
+
+* judge the order
 let gaps = vector(17)
 let gaps[0] = gap_gpab_setoff_ns
 let gaps[1] = gap_seton_setoff_ns
@@ -201,16 +215,16 @@ let gaps[13] = gap_setoff_g1_od_ns
 let gaps[14] = gap_g1_g2b_od_ns
 let gaps[15] = gap_g2b_g1_do_ns
 let gaps[16] = gap_g1_seton_do_ns
-let order_ok = (min(gaps) >= 0.5) & (gap_g3_gpab_gs_ns >= 0.5) & (setoff_width_ns > 0)
+let order_ok = (vecmin(gaps) ge 0.5) & (gap_g3_gpab_gs_ns ge 0.5) & (setoff_width_ns gt 0)
 
-* reference pulse energy, both supplies, 200 ns
+* integrate the reference pulse energy
 let p_total = -v(vdd_src)*i(vdd) - v(vddlv_src)*i(vddlv)
 meas tran e_total integ p_total from=2990n to=3190n
 let energy_pj = e_total*1e12
 let energy_loads_pj = (0.33 + 0.06 + 0.15 + 0.08 + 0.02 + 0.02)*vdd_v*vdd_v
 let energy_net_pj = energy_pj - energy_loads_pj
 
-* settled off-phase supply currents
+* measure settled supply currents
 meas tran i_vdd avg i(vdd) from=2800n to=2900n
 meas tran i_lv avg i(vddlv) from=2800n to=2900n
 let idle_vdd_ua = -i_vdd*1e6
@@ -223,6 +237,7 @@ print gap_g2b_g1_ds_ns gap_g1_seton_ds_ns gap_seton_gpab_ds_ns
 print gap_gpab_g3_sg_ns gap_gpab_g3_sg2_ns gap_g3_gpab_gs_ns
 print gap_seton_setoff_od_ns gap_setoff_g1_od_ns gap_g1_g2b_od_ns gap_g2b_g1_do_ns gap_g1_seton_do_ns
 print setoff_width_ns g2b_fall_ns g1_fall_ns g1_rise_ns g3_rise_ns
+print latency_s_ns latency_g_ns
 print energy_pj energy_net_pj idle_vdd_ua idle_lv_ua
 .endc
 .end

@@ -92,7 +92,7 @@ def read_data(path):
 
     columns = {}
     for index, name in enumerate(names):
-        columns[name] = table[:, index]
+        columns.setdefault(name, table[:, index])
     say(f"read {table.shape[0]} rows of {len(columns)} vectors from {path}")
     return columns
 

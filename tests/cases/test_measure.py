@@ -215,7 +215,7 @@ def test_worst_of_three_in_any_pulse(tmp_path, shift):
     peaks = rotate([1.80, 1.86, 1.92], shift)
     supplies = rotate([0.990, 0.960, 0.998], shift)
     rises = rotate([2.5, 3.0, 4.5], shift)
-    falls = rotate([3.0, 1.5, 2.0], shift)
+    falls = rotate([3.0, 1.5, 6.0], shift)
     floors = rotate([0.05, 0.30, 0.15], shift)
     currents = rotate([9e-3, 10e-3, 9.5e-3], shift)
     earlies = rotate([0.0, 0.0, 20e-3], shift)
