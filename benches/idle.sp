@@ -32,6 +32,7 @@ Rm out m1 2k
 Lm m1 m2 0.92m
 Cm m2 0 0.4p
 
+.option method=gear
 .control
 set num_threads=1
 tran 1n 8u 0 20n

@@ -40,6 +40,7 @@ Rm out m1 2k
 Lm m1 m2 0.92m
 Cm m2 0 0.4p
 
+.option method=gear
 .control
 set num_threads=1
 save v(i1) v(i2) v(i3) v(vdd) v(vdd_lv) v(out) v(xdut.cb) v(xdut.gpb) v(xdut.gpbb) i(vdd) i(vddlv)

@@ -60,6 +60,7 @@ Cseq cmp_out 0 20f $ estimate, wire and sequencer input
 * latch decision
 Bdecided decided 0 V=max(v(xcmp.o1), v(xcmp.o2))
 
+.option method=gear
 .control
 set num_threads=1
 save out tap refs cmp_out decided vdd_ref vdd_lv

@@ -159,4 +159,5 @@ XNSB2 SETON SETON_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as
 
 * tie the cascode gate
 XPT G4 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm holds G4 against M4's Miller charge
+XCG4 VSS G4 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ about 0.1 pF holds G4 against the lift's kick through M4
 .ends
