@@ -27,8 +27,8 @@ Rclk clk_source clk 1k
 Bcycle cycle 0 V=floor(time/{period})
 Bscreen screen 0 V=floor(v(cycle)/{per_screen})
 Bstep step 0 V=v(cycle) - {per_screen}*v(screen)
-Boffset offset 0 V=pwl(v(step), 0,0, 1,-6, 2,-4.5, 3,-3.5, 4,-3, 5,-2.5, 6,-2, 7,-1.5, 8,-1, 9,-0.5, 10,0,
-+ 11,0.5, 12,1, 13,1.5, 14,2, 15,2.5, 16,3, 17,3.5, 18,4.5, 19,6)
+Boffset offset 0 V=pwl(v(step), 0,0, 1,-15, 2,-10, 3,-7, 4,-5, 5,-4, 6,-3, 7,-2, 8,-1, 9,-0.5, 10,0,
++ 11,0.5, 12,1, 13,2, 14,3, 15,4, 16,5, 17,7, 18,10, 19,15)
 Bground ground 0 V=pwl(v(step), 0,0, 1,0.02, 2,0.04, 3,0.05, 4,0.06, 5,0.07, 6,0.08, 7,0.085, 8,0.09, 9,0.095,
 + 10,0.1, 11,0.105, 12,0.11, 13,0.115, 14,0.12, 15,0.13, 16,0.14, 17,0.15, 18,0.16, 19,0.18)
 Blevel level 0 V=v(step) < 0.5 ? 0 : v(screen) < 0.5 ? {0.95*vdd}*(1 + 0.01*v(offset))

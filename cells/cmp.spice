@@ -7,17 +7,26 @@ XMCP clkb CLK VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 p
 XMCN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS, balanced edges
 
 * tail
-XMT tail clkb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ 10 uA, so the pair runs at low overdrive and high gain
+XMT tail clkb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ charges the pair's wells fast enough to decide at 0.65 V in
 
 * input pair
-XM1 x1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ low threshold and own well for inputs near ground
-XM2 x2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=5 l=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches XM1
+XM1 x1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold and own well for inputs near ground; small, as its gate loads the divider
+XM2 x2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
 
 * latch
-XM3 o1 o2 x1 VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 1 um2 keeps its offset a tenth of the pair's gain
-XM4 o2 o1 x2 VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XM3
-XM5 o1 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds the losing side low
-XM6 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XM5
+* With the inputs near ground the tail sits only about 0.8 V up, so the latch
+* PMOS are low-threshold and the outputs swing to the tail, not to VDD_LV.
+XM3 o1 o2 x1 x1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns on from x near 0.4 V, 4 um2 for matching
+XM4 o2 o1 x2 x2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM3
+XM5 o1 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regenerates and holds the losing side low, 4 um2 for matching
+XM6 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM5
+
+* integrating load
+* A capacitor on each pair drain makes the pair integrate for longer before the
+* latch takes over, so the latch's own mismatch counts less. PMOS to VDD_LV are
+* fully inverted over the drain's whole swing.
+XCX1 VDD_LV x1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.08 pF, offset 6 mV sigma at 0.3 V in
+XCX2 VDD_LV x2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XCX1
 
 * reset to ground
 XR1 x1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the pair's drain in 1 ns
@@ -25,20 +34,22 @@ XR2 x2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1
 XR3 o1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ both outputs low, so the SR latch holds
 XR4 o2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XR3
 
-* equal loads on both outputs
-XI1P rb o1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ the SR latch's state never reaches o1
-XI1N rb o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XI2P sb o2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches XI1P
-XI2N sb o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XI1N
+* read the outputs
+* Both outputs rise together to about 0.75 V before the latch splits them, so
+* the readers switch near 1.1 V, above that common rise.
+XA1P a1 o1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up sets a high threshold
+XA1N a1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
+XA2P a2 o2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XA1P
+XA2N a2 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XA1N
 
 * SR latch, set by o2
-XS1 q sb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
+XS1 q a2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
 XS2 q qb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
-XS3 q sb s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
+XS3 q a2 s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
 XS4 s1 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
-XS5 qb rb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
+XS5 qb a1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
 XS6 qb q VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
-XS7 qb rb s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
+XS7 qb a1 s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
 XS8 s2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
 
 * output buffer
