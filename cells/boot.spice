@@ -35,5 +35,5 @@ XMGIP SETONB SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 XMGU GW SETONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MWb off while NW sits at VDD
 XMGN GW SETONB GX VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes CB near VSS at the start of doubled
 XMGS GX GPB CB CB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only once the latch holds GPB at CT, so an empty Cf keeps NW at VDD; p-well at CB
-XMGP GW G2B CB VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follows CB up while M2 is on, and opens before CB falls
+XMGP GW G2B GX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follows CB up through XMGS while M2 is on, so only once the latch has flipped, and opens before CB falls
 .ends
