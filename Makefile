@@ -1,5 +1,6 @@
 # wespulse-doubler
-PYTHON ?= python3
+# Use the project's environment when .ci/run has made it
+PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 

@@ -1,12 +1,11 @@
 Design review
 =============
 
-The architecture was reviewed before any circuit was designed, by reviewers who
-had no part in it and worked concrete cases through it by hand and with the
-PDK's models. A second reading of the plan and the specification added cases
-R2-1 to R2-3. Each finding below carries its failing case, its severity, the
-fix taken and the test or run that covers it now. "Pending" means the part or
-the run does not exist yet, and the item stands in ``signoff/pending``.
+This table follows the plan's design review (findings DR-1 to DR-16) and a
+second reading of the plan and the specification (cases R2-1 to R2-3). Each
+entry gives the failing case, its severity, the fix in this design and the run
+that covers it now. "Pending" means the part or the run does not exist yet, and
+the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -89,8 +88,11 @@ the run does not exist yet, and the item stands in ``signoff/pending``.
    * - DR-11
      - A doubled phase without a supply phase first reverses Cf by up to 0.7 V.
      - wording
-     - The reversal stays under two junction drops.
-     - Stress bench, case "doubled without supply", at every corner.
+     - The reversal stays under two junction drops (0.6 V here).
+     - Stress bench, case "doubled without supply", at every corner. Still
+       open: with Cf reversed, GPB lags CT on the following fall and forward-
+       biases into the latch's n-well by up to 1.19 V (row well_forward,
+       pending).
    * - DR-12
      - The cap corners move the MIM's edge bias too.
      - margin
@@ -128,9 +130,10 @@ the run does not exist yet, and the item stands in ``signoff/pending``.
        GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD
        through MWa) to OUT, 1.5 mA through the stack for the whole phase.
      - breaks a limit
-     - MWb's gate is a node of its own in the boot block, held at VDD while
-       SETON is high and passed to CB through a transmission gate while SETON
-       is low, so it is low before the lift and follows CB after it.
+     - MWb's gate is a node of its own (GW) in the boot block. A PMOS holds it
+       at VDD while SETON is high. While SETON is low it reaches CB only
+       through an NMOS gated by GPB, so only once a charged Cf has flipped the
+       latch, and a PMOS on the same path lets it follow CB up during the lift.
      - Idle bench ``current_ua`` in a settled ground phase at every corner;
        row ground_no_path. Energy is integrated over the full period.
    * - R2-2

@@ -29,10 +29,72 @@ path of GW now passes through an NMOS gated by GPB, which reaches CT only when
 the latch has been flipped by a charged Cf. The pull-up path to CB is gated by
 G2B, so it is on only while M2 is on and opens before CB falls.
 
-## CT pulled below VSS after a doubled phase without supply (open)
+## Well switch fights the supply switch at an empty lift
 
-Stress bench, tt, 5.0 V: Cf reverses by about 0.6 V in a doubled phase
-without a supply phase first. When M1 then pulls CB from VDD to 0 V, CT is
-driven about 1.1 V below VSS and GPB's p+ drain in the latch's n-well (at CT)
-forward-biases by 1.17 V. This is still open and listed in `signoff/pending`.
-A slower M1 turn-on or a clamp from CT to VSS are the candidate fixes.
+Stress bench, tt, 5.0 V, after the fix above: the PMOS that lets GW follow CB
+up (gate G2B) still went straight to CB. At the start of a doubled phase
+without supply it pulled GW from VDD towards CB at 0 V while MWa was still on,
+so VDD reached OUT through MWa, NW and MWb, and NW sagged to 4.2 V (MPa's source
+0.78 V forward into NW). That PMOS now reaches CB through the GPB-gated NMOS as
+well, so GW stays at VDD until the latch has flipped.
+
+## Drive-path nodes overshoot the rails
+
+Stress bench, tt, 5.0 V: the gate figure was 5.72 V, on small nodes in nov and
+in the level shifters rather than in the core. The sense chains in nov end in
+long-channel stages that hold their nodes weakly, and those nodes drove stacked
+gates whose sources swing by VDD, so the stack coupled them up to 0.7 V past a
+rail. In the shifters the wide pull-down dumped its channel charge into X, which
+nothing held while it turned off. Each sensed gate now passes through two
+minimum inverters, the longest delay stages have a shorter channel and a small
+MOS load, X has a keeper gated by Y, and M4's gate has about 0.1 pF of MOS
+capacitance against the lift's kick. The figure is 5.37 to 5.41 V over the four
+corners.
+
+## Trapezoidal ringing in the stress bench
+
+Stress bench, tt, 5.0 V: SETON's inverter output alternated in sign from one
+time step to the next after each edge, a 0.3 V ringing that the gate figure
+picked up. This is the trapezoidal rule's ringing on a stiff node, not the
+circuit. The top benches (pulse, stress, trip, idle) now integrate with Gear.
+
+## Comparator never decides
+
+Comparator block bench, tt: the first cut's 10 uA tail left the latch without
+enough headroom for inputs near ground, and no input pair gave a decision within
+9.5 ns at any common mode, so the bench printed nothing and the trip bench
+printed a trip for only a few samples. Three faults were found on the way to a
+working comparator:
+
+- With the latch PMOS wells on the tail, the tail's rise coupled both outputs up
+  to 0.4 V through the drain junctions before the input pair acted. The latch
+  PMOS now sit in wells tied to their sources.
+- Both outputs rise together to about 0.75 V before the latch splits them, so
+  NMOS readers set and reset the output latch together. The readers are now
+  inverters that switch near 1.1 V.
+- With a strong tail the pair's drains reached the latch's threshold almost at
+  once, so the latch's own mismatch set the result (15 to 19 mV sigma). A MOS
+  capacitor on each drain makes the pair integrate first (about 6 mV sigma at a
+  0.3 V input).
+
+## Slower MPa turn-off for the MIM row (reverted)
+
+Stress bench, tt, 5.0 V: Cf reaches 5.0036 V, against 5.0 V, because MPa's
+turn-off pushes its channel charge onto CT after T1 has charged Cf to VDD. A
+weaker GPAB pull-up (3 um to 1.2 um) brought the figure to 5.0017 V, but then
+GPAB was held too weakly through the lift and MPa's gate reached 5.70 V. The
+change was reverted and the row stays open.
+
+## Reversed Cf after a doubled phase without supply (open)
+
+Stress bench, 5.0 V, every corner: a doubled phase without a supply phase first
+leaves Cf reversed by about 0.6 V (CT below CB), so the floating latch has no
+supply and GPB and GPBB sit between CT and CB. When M1 then pulls CB down, CT
+falls faster than GPB, and GPB's p+ drain in the latch's n-well (at CT)
+forward-biases by 1.09 to 1.19 V. A second, smaller case is the supply ramp,
+where NW follows VDD through MPa's and MWa's source junctions (0.61 V) until
+MWa turns on. Both stay open in `signoff/pending`. The reversal itself needs a
+change to the phase table (no lift without a charged Cf), which the plan does
+not have.
+
+
