@@ -51,18 +51,19 @@ def main(values_path, readme_path="README.md"):
             entry["netlist"].add(record["netlist"])
 
     # Build the table in the order of the limits
-    lines = [BEGIN, "", "| Figure | Limit | Value | Where | From | Run |", "|---|---|---|---|---|---|"]
+    lines = [BEGIN, "", "| Figure | Limit | Value | Met | Where | From | Run |", "|---|---|---|---|---|---|---|"]
     for name, spec in specs.items():
         about = spec.get("about", name)
         entry = measured.get(name)
         if entry is None:
-            lines.append(f"| {about} | {limit_text(spec)} | not measured | | | |")
+            lines.append(f"| {about} | {limit_text(spec)} | not measured | no | | | |")
             continue
         value = worst(spec, [value for value, _ in entry["values"]])
         where = next(where for v, where in entry["values"] if v == value)
         unit = spec.get("unit", "")
         source = ", ".join(sorted(entry["netlist"]))
-        lines.append(f"| {about} | {limit_text(spec)} {unit} | {value:.4g} {unit} | {where} | {source} | signoff run signoff/pulser.toml |")
+        met = all(spec.get("min", value) <= value <= spec.get("max", value) for value, _ in entry["values"])
+        lines.append(f"| {about} | {limit_text(spec)} {unit} | {value:.4g} {unit} | {'yes' if met else 'no'} | {where} | {source} | signoff run signoff/pulser.toml |")
     lines += ["", END]
     print(f"results_table: {len(measured)} rows measured of {len(specs)}", file=sys.stderr)
 

@@ -77,6 +77,16 @@ working comparator:
   capacitor on each drain makes the pair integrate first (about 6 mV sigma at a
   0.3 V input).
 
+## Comparator offset against the supply screen (open)
+
+Trip bench, every corner, 20 mismatch samples: the supply screen's trip error
+spans -3.8 to +4.2 %, against +-3 %, and the ground screen misses at ss_cold.
+The comparator alone (10 mismatch draws) has about 4 mV sigma at a 0.3 V input
+and 6 mV at 0.05 V. A 40 um2 input pair cut it to 1.6 mV only at 0.65 V, a
+larger NMOS latch changed it little, and larger latch PMOS stopped the latch
+regenerating within the strobe. The rows stay open; offset storage during
+DIV_RST, or a preamplifier, is the next step.
+
 ## Slower MPa turn-off for the MIM row (reverted)
 
 Stress bench, tt, 5.0 V: Cf reaches 5.0036 V, against 5.0 V, because MPa's
