@@ -14,8 +14,9 @@ XM1 x1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.5
 XM2 x2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
 
 * latch
-* With the inputs near ground the tail sits only about 0.8 V up, so the latch
-* PMOS are low-threshold and the outputs swing to the tail, not to VDD_LV.
+* With the inputs near ground the tail starts only about 0.8 V up, so the latch
+* PMOS are low-threshold. Their wells are tied to their sources, so the tail's
+* rise does not couple into the outputs.
 XM3 o1 o2 x1 x1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns on from x near 0.4 V, 4 um2 for matching
 XM4 o2 o1 x2 x2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM3
 XM5 o1 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regenerates and holds the losing side low, 4 um2 for matching
@@ -25,7 +26,7 @@ XM6 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.5
 * A capacitor on each pair drain makes the pair integrate for longer before the
 * latch takes over, so the latch's own mismatch counts less. PMOS to VDD_LV are
 * fully inverted over the drain's whole swing.
-XCX1 VDD_LV x1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.08 pF, offset 6 mV sigma at 0.3 V in
+XCX1 VDD_LV x1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.08 pF, offset about 4 mV sigma at 0.3 V in
 XCX2 VDD_LV x2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XCX1
 
 * reset to ground

@@ -1,4 +1,15 @@
 * break-before-make and gate drivers
+
+* buffer a sensed gate
+* A long-channel delay stage holds its node weakly, so it drives only this
+* buffer; the stacked gates after it couple into their inputs and need a firm drive.
+.subckt nov_buffer IN OUT VDD VSS
+XP1 MID IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XN1 MID IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XP2 OUT MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
+XN2 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
+.ends
+
 .subckt nov REQ_S REQ_D REQ_G G1 G2B GPAB SETON SETOFF G3 G4 VDD VSS
 
 * sense the driven gates
@@ -35,48 +46,16 @@ XPSF1 SETOFF_LOW_SLOW SETOFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=
 XNSF1 SETOFF_LOW_SLOW SETOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 
 * buffer the sensed gates
-* A long-channel stage holds its node weakly, so it only drives the next
-* inverter; the stacked gates below couple into their inputs and need a firm drive.
-XBGPAB_HIGH_P1 GPAB_HIGH_SLOWB GPAB_HIGH_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBGPAB_HIGH_N1 GPAB_HIGH_SLOWB GPAB_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBGPAB_HIGH_P2 GPAB_HIGH GPAB_HIGH_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBGPAB_HIGH_N2 GPAB_HIGH GPAB_HIGH_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBSETON_HIGH_P1 SETON_HIGH_SLOWB SETON_HIGH_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBSETON_HIGH_N1 SETON_HIGH_SLOWB SETON_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBSETON_HIGH_P2 SETON_HIGH SETON_HIGH_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBSETON_HIGH_N2 SETON_HIGH SETON_HIGH_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBSETON_LOW_P1 SETON_LOW_SLOWB SETON_LOW_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBSETON_LOW_N1 SETON_LOW_SLOWB SETON_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBSETON_LOW_P2 SETON_LOW SETON_LOW_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBSETON_LOW_N2 SETON_LOW SETON_LOW_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBG3_LOW_P1 G3_LOW_SLOWB G3_LOW_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBG3_LOW_N1 G3_LOW_SLOWB G3_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBG3_LOW_P2 G3_LOW G3_LOW_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBG3_LOW_N2 G3_LOW G3_LOW_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBG2B_LOW_P1 G2B_LOW_SLOWB G2B_LOW_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBG2B_LOW_N1 G2B_LOW_SLOWB G2B_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBG2B_LOW_P2 G2B_LOW G2B_LOW_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBG2B_LOW_N2 G2B_LOW G2B_LOW_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBG1_LOW_P1 G1_LOW_SLOWB G1_LOW_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBG1_LOW_N1 G1_LOW_SLOWB G1_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBG1_LOW_P2 G1_LOW G1_LOW_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBG1_LOW_N2 G1_LOW G1_LOW_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBG1_NOT_HIGH_P1 G1_NOT_HIGH_SLOWB G1_NOT_HIGH_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBG1_NOT_HIGH_N1 G1_NOT_HIGH_SLOWB G1_NOT_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBG1_NOT_HIGH_P2 G1_NOT_HIGH G1_NOT_HIGH_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBG1_NOT_HIGH_N2 G1_NOT_HIGH G1_NOT_HIGH_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBSETOFF_LOW_P1 SETOFF_LOW_SLOWB SETOFF_LOW_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBSETOFF_LOW_N1 SETOFF_LOW_SLOWB SETOFF_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBSETOFF_LOW_P2 SETOFF_LOW SETOFF_LOW_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBSETOFF_LOW_N2 SETOFF_LOW SETOFF_LOW_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBREADY_LATE_P1 READY_LATE_SLOWB READY_LATE_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBREADY_LATE_N1 READY_LATE_SLOWB READY_LATE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBREADY_LATE_P2 READY_LATE READY_LATE_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBREADY_LATE_N2 READY_LATE READY_LATE_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
-XBRESET_DONE_P1 RESET_DONE_SLOWB RESET_DONE_SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XBRESET_DONE_N1 RESET_DONE_SLOWB RESET_DONE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
-XBRESET_DONE_P2 RESET_DONE RESET_DONE_SLOWB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds against stack coupling
-XBRESET_DONE_N2 RESET_DONE RESET_DONE_SLOWB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
+XBGPAB_HIGH GPAB_HIGH_SLOW GPAB_HIGH VDD VSS nov_buffer
+XBSETON_HIGH SETON_HIGH_SLOW SETON_HIGH VDD VSS nov_buffer
+XBSETON_LOW SETON_LOW_SLOW SETON_LOW VDD VSS nov_buffer
+XBG3_LOW G3_LOW_SLOW G3_LOW VDD VSS nov_buffer
+XBG2B_LOW G2B_LOW_SLOW G2B_LOW VDD VSS nov_buffer
+XBG1_LOW G1_LOW_SLOW G1_LOW VDD VSS nov_buffer
+XBG1_NOT_HIGH G1_NOT_HIGH_SLOW G1_NOT_HIGH VDD VSS nov_buffer
+XBSETOFF_LOW SETOFF_LOW_SLOW SETOFF_LOW VDD VSS nov_buffer
+XBREADY_LATE READY_LATE_SLOW READY_LATE VDD VSS nov_buffer
+XBRESET_DONE RESET_DONE_SLOW RESET_DONE VDD VSS nov_buffer
 
 * drive MPa
 XPA1 GPAB_PRE REQ_S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -87,7 +66,7 @@ XGPAB_N2 GPAB_N1 SETON_HIGH GPAB_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 a
 XNA3 GPAB_N2 G3_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XPAB1 GPAB_B GPAB_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper
 XNAB1 GPAB_B GPAB_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ taper
-XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.15 pF rises in 0.5 ns, MPa off first
+XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.15 pF rises in about 1.2 ns at tt, MPa off first
 XNAB2 GPAB GPAB_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.15 pF
 
 * drive M3
