@@ -123,7 +123,7 @@ Run times of `signoff run signoff/pulser.toml` on an 8-core machine, one
 thread per ngspice run. Seconds are those of one ngspice run, from its deck's
 and its log's file times. The run's wall time was 336 s (spec 319 s, fault
 16 s). `.ci/run` prints the wall time of the whole CI run, with the Python
-environment and the measurement tests: 389 s for `bash .ci/run` on a clean
+environment and the measurement tests: 340 s for `bash .ci/run` on a clean
 clone with an empty HOME, on the same machine.
 
 | Configuration or fault | Bench | Runs | Seconds a run | Run seconds |
