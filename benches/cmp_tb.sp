@@ -17,7 +17,9 @@ Rinn inn_source inn 100k
 Cinn inn 0 1.7p $ estimate, replica tap
 
 * device under test
-Xdut inp inn clk out vdd_lv 0 cmp
+Xdut inp inn clk en az out vdd_lv 0 cmp
+Ren en 0 1k
+Raz az 0 1k
 Cout out 0 20f $ estimate, wire and sequencer input
 
 * decision

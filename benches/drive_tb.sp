@@ -34,7 +34,8 @@ Xdecode i1 i2 i3 s1 s2 s3 req_s_lv req_d_lv req_g_lv vdd_lv 0 decode
 Xls_s req_s_lv req_s req_sb vdd_lv vdd 0 ls_hv
 Xls_d req_d_lv req_d req_db vdd_lv vdd 0 ls_hv
 Xls_g req_g_lv req_g req_gb vdd_lv vdd 0 ls_hv
-Xnov req_s req_d req_g g1 g2b gpab seton setoff g3 g4 vdd 0 nov
+Rout out vdd 1k $ OUT held at VDD, Cf counts as charged
+Xnov req_s req_d req_g out g1 g2b gpab seton setoff g3 g4 vdd 0 nov
 
 * load the gates
 Cg1 g1 0 0.33p $ estimate: M1, nfet 200 um

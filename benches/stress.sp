@@ -30,12 +30,14 @@ Rs2 s2 0 1k
 Rs3 s3 0 1k
 Rrst div_rst 0 1k
 Rclk cmp_clk 0 1k
+Ren cmp_en 0 1k
+Raz cmp_az 0 1k
 Rvref vref 0 50
 Cvref vref 0 20p
 
 * pulser
 .include $ROOT/cells/pulser.spice
-Xdut i1 i2 i3 s1 s2 s3 out vref div_rst cmp_clk cmp_out vdd vdd_lv 0 pulser
+Xdut i1 i2 i3 s1 s2 s3 out vref div_rst cmp_clk cmp_en cmp_az cmp_out vdd vdd_lv 0 pulser
 
 * bench CMUT
 Ccmut out 0 2p

@@ -54,7 +54,9 @@ Cpin vref 0 20p
 
 * device under test
 Xdiv out tap vref refs div_rst vdd_lv 0 tdiv
-Xcmp tap refs clk cmp_out vdd_lv 0 cmp
+Xcmp tap refs clk en az cmp_out vdd_lv 0 cmp
+Ren en 0 1k
+Raz az 0 1k
 Cseq cmp_out 0 20f $ estimate, wire and sequencer input
 
 * latch decision

@@ -1,6 +1,6 @@
 * Test channel comparator
 
-.subckt cmp INP INN CLK OUT VDD_LV VSS
+.subckt cmp INP INN CLK EN AZ OUT VDD_LV VSS
 
 * clock buffer
 XMCP clkb CLK VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail and four resets in 0.1 ns

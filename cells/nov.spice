@@ -10,7 +10,7 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XN2 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
 .ends
 
-.subckt nov REQ_S REQ_D REQ_G G1 G2B GPAB SETON SETOFF G3 G4 VDD VSS
+.subckt nov REQ_S REQ_D REQ_G OUT G1 G2B GPAB SETON SETOFF G3 G4 VDD VSS
 
 * sense the driven gates
 XPSA1 GPAB_STAGE1 GPAB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
