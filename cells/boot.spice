@@ -27,6 +27,7 @@ XMPB CT GPB MID NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.
 * well switch
 XMWA NW GPB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to VDD whenever MPb is on
 XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ NW follows OUT closely through the lift and the drop back to VDD
+XRNW VDD NW VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 0.5 Mohm charges NW with VDD's ramp before MWa conducts, 10 uA in doubled
 CNW NW VSS 0.15p $ estimate: switched n-well to substrate and wiring
 
 * MWb gate: VDD while SETON is high, CB through the doubled phase
