@@ -1,14 +1,14 @@
-idle current in the ground phase
+idle current in the off state and the ground phase
 * supplies: VDD ramps first, then VDD_LV
-Vdd vdd_src 0 pwl(0 0 1u {vdd})
+Vdd vdd_src 0 pwl(0 0 10u {vdd})
 Rdd vdd_src vdd 1
-Vddlv vddlv_src 0 pwl(0 0 1.2u 0 1.5u {vdd_lv})
+Vddlv vddlv_src 0 pwl(0 0 10.2u 0 10.5u {vdd_lv})
 Rddlv vddlv_src vdd_lv 1
 
-* one reference pulse, then ground held
-Vi1 i1_src 0 pwl(0 0 2000n 0 2000.5n {vdd_lv} 2030n {vdd_lv} 2030.5n 0)
-Vi2 i2_src 0 pwl(0 0 2030n 0 2030.5n {vdd_lv} 2060n {vdd_lv} 2060.5n 0)
-Vi3 i3_src 0 pwl(0 0 2060n 0 2060.5n {vdd_lv})
+* off after power-up, then one reference pulse and ground held
+Vi1 i1_src 0 pwl(0 0 14000n 0 14000.5n {vdd_lv} 14030n {vdd_lv} 14030.5n 0)
+Vi2 i2_src 0 pwl(0 0 14030n 0 14030.5n {vdd_lv} 14060n {vdd_lv} 14060.5n 0)
+Vi3 i3_src 0 pwl(0 0 14060n 0 14060.5n {vdd_lv})
 Ri1 i1_src i1 1k
 Ri2 i2_src i2 1k
 Ri3 i3_src i3 1k
@@ -37,10 +37,19 @@ Cm m2 0 0.4p
 .option method=gear
 .control
 set num_threads=1
-tran 1n 8u 0 20n
-meas tran idd avg i(vdd) from=7u to=8u
-meas tran iddlv avg i(vddlv) from=7u to=8u
-let current_ua = -(idd + iddlv)*1e6
-print current_ua
+tran 1n 20u 0 20n
+
+* settled off state
+meas tran idd_off avg i(vdd) from=13u to=14u
+meas tran iddlv_off avg i(vddlv) from=13u to=14u
+let off_ua = -(idd_off + iddlv_off)*1e6
+
+* settled ground phase
+meas tran idd_ground avg i(vdd) from=19u to=20u
+meas tran iddlv_ground avg i(vddlv) from=19u to=20u
+let ground_ua = -(idd_ground + iddlv_ground)*1e6
+
+let current_ua = max(off_ua, ground_ua)
+print off_ua ground_ua current_ua
 .endc
 .end
