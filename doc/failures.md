@@ -87,13 +87,29 @@ larger NMOS latch changed it little, and larger latch PMOS stopped the latch
 regenerating within the strobe. The rows stay open; offset storage during
 DIV_RST, or a preamplifier, is the next step.
 
-## Slower MPa turn-off for the MIM row (reverted)
+## Cf over the MIM range from MPa's turn-off (fixed on the third attempt)
 
-Stress bench, tt, 5.0 V: Cf reaches 5.0036 V, against 5.0 V, because MPa's
-turn-off pushes its channel charge onto CT after T1 has charged Cf to VDD. A
-weaker GPAB pull-up (3 um to 1.2 um) brought the figure to 5.0017 V, but then
-GPAB was held too weakly through the lift and MPa's gate reached 5.70 V. The
-change was reverted and the row stays open.
+Stress bench, 5.0 V: Cf reached 5.0016 to 5.0041 V over the corners, against
+the MIM's 5.0 V range. The excess is MPa's channel charge, which splits
+between VDD and MID as GPAB rises and reaches Cf through MPb. It is largest
+after the two-level pulse (supply then ground), where Cf ends T1 closest to
+VDD.
+
+1. A weaker GPAB pull-up (3 um to 1.2 um) brought the tt figure to 5.0017 V,
+   but GPAB was then held too weakly through the lift and MPa's gate reached
+   5.70 V. Reverted.
+2. A 10 to 30 um dummy PMOS on MID, its gate driven by an inverter of GPAB,
+   took the charge back, but its gate then sat at VSS through the doubled
+   phase while its well (NW) followed OUT to 9.4 V. Reverted.
+3. The dummy (50 um, half of MPa, in NW with source and drain on MID) is
+   driven by a NAND of GPAB and G1. Its channel forms as MPa turns off and
+   gives the charge back once M1 is off, when MPb has already cut MID from
+   CT, and its gate stays at VDD through the doubled phase. With a 2 um NAND
+   the gate lagged GPAB by 0.7 ns and let the first part of the kick through.
+   With 6 um devices the stress bench at 5.0 V gives 4.9988 V at tt, 4.9987
+   ss_cold, 4.9973 ss_hot and 4.9986 ff_hot (schematic). The dummy's gate sees
+   at most 5.17 V, when G1 falls with MID lifted by MPb's turn-off; the
+   energy at tt rises by 5 pJ.
 
 ## Reversed Cf after a doubled phase without supply (open)
 
