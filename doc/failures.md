@@ -108,8 +108,9 @@ VDD.
    the gate lagged GPAB by 0.7 ns and let the first part of the kick through.
    With 6 um devices the stress bench at 5.0 V gives 4.9988 V at tt, 4.9987
    ss_cold, 4.9973 ss_hot and 4.9986 ff_hot (schematic). The dummy's gate sees
-   at most 5.17 V, when G1 falls with MID lifted by MPb's turn-off; the
-   energy at tt rises by 5 pJ.
+   at most 5.18 V to MID (as G1 falls, with MID lifted by MPb's turn-off) and
+   5.32 V to its well (ss_cold, as G1 rises while NW is still above VDD), both
+   under the 5.5 V limit; the energy at tt rises by 5 pJ.
 
 ## Reversed Cf after a doubled phase without supply (open)
 
