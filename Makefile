@@ -4,7 +4,7 @@ PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: pulse test measure-test signoff readme
+.PHONY: pulse test measure-test signoff readme layout
 
 pulse:
 	signoff sim signoff/pulser.toml pulse --corner tt
@@ -13,7 +13,10 @@ pulse:
 measure-test:
 	$(PYTHON) -m pytest -q tests/cases
 
-signoff:
+layout:
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+signoff: layout
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || status=1; \
