@@ -17,6 +17,4 @@ XMS2 NS2 SETOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 p
 XMK1 CB CB GPB CB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ catches GPB below CB
 XMK2 CB CB GPBB CB sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ catches GPBB below CB
 
-CGPB GPB CB 0.02p $ estimate: latch wiring
-CGPBB GPBB CB 0.01p $ estimate: latch wiring
 .ends

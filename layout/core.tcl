@@ -108,6 +108,11 @@ proc ring {kind x1 y1 x2 y2} {
   switch $kind {
     psub { sky130::mvsubconn_guard_draw }
     nwell { sky130::mvnwell_draw }
+    dnwell {
+      sky130::mvdeep_nwell_draw
+      set x1 [expr {$x1 - 0.03}]; set y1 [expr {$y1 - 0.03}]
+      set x2 [expr {$x2 + 0.03}]; set y2 [expr {$y2 + 0.03}]
+    }
   }
   set h 0.085
   mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
@@ -116,6 +121,7 @@ proc ring {kind x1 y1 x2 y2} {
   mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
   set d 0.3
   set diff [expr {$kind eq "psub" ? "mvpsd" : "mvnsd"}]
+  if {$kind ne "psub"} { set d 0.085 }
   rect $diff [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y1 + $d}]
   rect $diff [expr {$x1 - $d}] [expr {$y2 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
   rect $diff [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x1 + $d}] [expr {$y2 + $d}]
@@ -125,6 +131,46 @@ proc ring {kind x1 y1 x2 y2} {
   rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
   rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
   rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+}
+
+# Horizontal metal3 tracks; a terminal drops to its track in metal2
+proc track {net y x1 x2} {
+  global tracky
+  set tracky($net) $y
+  rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+proc to_track {net x y} {
+  global tracky
+  set ty $tracky($net)
+  if {$ty < $y} { rect metal2 [expr {$x - 0.13}] [expr {$ty - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.13}] } \
+  else { rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.19}] }
+  via2 $x $ty
+}
+
+# Strip i of a device down to its net
+proc sd {name i net {y ""}} {
+  global dev
+  set x [strip $name $i]
+  if {$y eq ""} { set y $dev($name,y) }
+  via1 $x $y
+  to_track $net $x $y
+}
+
+# Gate of a one-finger device up to its net
+proc gate {name net} {
+  global dev
+  set x $dev($name,x)
+  set top [expr {$dev($name,gy2) + 0.43}]
+  rect metal1 [expr {$x - 0.115}] $dev($name,gy1) [expr {$x + 0.115}] $top
+  via1 $x [expr {$top - 0.13}]
+  to_track $net $x [expr {$top - 0.13}]
+}
+
+# A metal1 point (ring side) to a track
+proc tie {net x y} {
+  via1 $x $y
+  to_track $net $x $y
 }
 
 proc start {cell} {
@@ -188,5 +234,89 @@ pin G3 metal2 8.35 5.1 8.65 12.0
 pin VSS metal1 -4.115 -3.0 -3.885 3.0
 pin VDD metal2 0.0 11.5 1.0 12.0
 finish ostack
+
+# ---- fls ---------------------------------------------------------------------
+start fls
+
+# Tracks: drains and sources below, gates above
+set x1 -1.5
+set x2 48.5
+set k 0
+foreach net {CT CB GPB GPBB NS1 NS2 VSS} { track $net [expr {-8.0 - 0.9 * $k}] $x1 $x2; incr k }
+set k 0
+foreach net {GPBB_G GPB_G CB_G VDD SETON SETOFF} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
+
+# Latch PMOS in an n-well at CT
+mos XMLP1 $pmos 2.0 0 4 0.5 1
+mos XMLP2 $pmos 5.0 0 1 1 1
+ring nwell 0.0 -3.5 7.5 3.5
+sd XMLP1 0 GPB
+sd XMLP1 1 CT
+gate XMLP1 GPBB_G
+sd XMLP2 0 GPBB
+sd XMLP2 1 CT
+gate XMLP2 GPB_G
+tie CT 6.8 -3.5
+
+# Latch NMOS and clamps in the p-well at CB, inside a deep n-well at CT
+ring dnwell 13.0 -6.2 31.0 6.2
+rect pwell 14.5 -4.7 29.5 4.7
+ring psub 15.0 -4.2 29.0 4.2
+mos XMLN1 $nmos 17.5 0 2 0.5 1
+mos XMLN2 $nmos 20.5 0 2 0.5 1
+mos XMK1 $nmos 23.5 0 1 0.5 1
+mos XMK2 $nmos 26.5 0 1 0.5 1
+sd XMLN1 0 GPB
+sd XMLN1 1 CB
+gate XMLN1 GPBB_G
+sd XMLN2 0 GPBB
+sd XMLN2 1 CB
+gate XMLN2 GPB_G
+sd XMK1 0 CB
+sd XMK1 1 GPB
+gate XMK1 CB_G
+sd XMK2 0 CB
+sd XMK2 1 GPBB
+gate XMK2 CB_G
+tie CT 14.0 -6.23
+tie CB 28.0 -4.2
+
+# Join the gate tracks to their nets between the wells
+foreach {net gnet x} {GPB GPB_G 9.0 GPBB GPBB_G 10.0 CB CB_G 11.0} {
+  set y1 $tracky($net)
+  set y2 $tracky($gnet)
+  rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.19}] [expr {$x + 0.13}] [expr {$y2 + 0.19}]
+  via2 $x $y1
+  via2 $x $y2
+}
+
+# Cascoded set and reset in the substrate
+mos XMC1 $nmos 37.0 0 4 0.5 1
+mos XMS1 $nmos 40.0 0 2 1 1
+mos XMC2 $nmos 43.0 0 4 0.5 1
+mos XMS2 $nmos 46.0 0 4 0.5 1
+sd XMC1 0 GPB
+sd XMC1 1 NS1
+gate XMC1 VDD
+sd XMS1 0 NS1
+sd XMS1 1 VSS
+gate XMS1 SETON
+sd XMC2 0 GPBB
+sd XMC2 1 NS2
+gate XMC2 VDD
+sd XMS2 0 NS2
+sd XMS2 1 VSS
+gate XMS2 SETOFF
+
+# Guard round the whole, to VSS
+ring psub -3.0 -14.8 50.0 14.0
+tie VSS 48.0 -14.8
+
+# Ports
+foreach {net x} {CT -1.0 CB -0.6 GPB -0.2 GPBB 0.2 VSS -1.0 VDD -1.0 SETON -1.0 SETOFF -1.0} {
+  set y $tracky($net)
+  pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+finish fls
 
 quit -noprompt
