@@ -14,7 +14,6 @@ XCF9 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 
 XCF10 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
 XCF11 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
 XCF12 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-CBOT CB VSS 0.3p $ estimate: MIM bottom plate and CB wiring to substrate
 
 * bottom plate switches
 XM1 CB G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ 12 ohm at ss_hot keeps the fall's return drop on CB small
@@ -28,7 +27,6 @@ XMPB CT GPB MID NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.
 XMWA NW GPB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to VDD whenever MPb is on
 XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ NW follows OUT closely through the lift and the drop back to VDD
 XRNW VDD NW VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 0.5 Mohm charges NW with VDD's ramp before MWa conducts, 10 uA in doubled
-CNW NW VSS 0.15p $ estimate: switched n-well to substrate and wiring
 
 * MWb gate: VDD while SETON is high, CB through the doubled phase
 XMGI SETONB SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
