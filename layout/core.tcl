@@ -50,14 +50,19 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Place a kit device centred at x y and record its terminals.
 # Strip i sits at strip($name,i); gate pads run along the top (gy) and bottom.
-proc mos {name type x y w l nf args} {
-  global dev
-  set params [magic::gencell_defaults $type sky130 [concat [list w $w l $l nf $nf guard 0] $args]]
+proc device {name type x y args} {
+  set params [magic::gencell_defaults $type sky130 $args]
   set params [sky130::${type}_check $params]
   set cell [magic::gencell_makecell sky130::$type {*}$params]
   setbox $x $y $x $y
   getcell $cell child 0 0
   identify $name
+  return $params
+}
+
+proc mos {name type x y w l nf args} {
+  global dev
+  set params [device $name $type $x $y {*}[concat [list w $w l $l nf $nf guard 0] $args]]
   # One row of gate contacts moves the diffusion off the origin
   set c [dict get $params topc][dict get $params botc]
   if {$c eq "10"} { set y [expr {$y - 0.155}] }
@@ -134,10 +139,16 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # Horizontal metal3 tracks; a terminal drops to its track in metal2
-proc track {net y x1 x2} {
+proc track {net y x1 x2 {width 0.4}} {
   global tracky
   set tracky($net) $y
-  rect metal3 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+  rect metal3 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+# A metal2 bar from y1 down or up to a wide track, with a via2 array on it
+proc bar_to_track {x1 x2 y1 ty1 ty2} {
+  rect metal2 $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y1, $ty2)}]
+  via2 [expr {$x1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$x2 - 0.1}] [expr {$ty2 - 0.1}]
 }
 
 proc to_track {net x y} {
@@ -157,10 +168,10 @@ proc sd {name i net {y ""}} {
   to_track $net $x $y
 }
 
-# Gate of a one-finger device up to its net
-proc gate {name net} {
+# Gate up to its net, from the pad row at x
+proc gate {name net {x ""}} {
   global dev
-  set x $dev($name,x)
+  if {$x eq ""} { set x $dev($name,x) }
   set top [expr {$dev($name,gy2) + 0.43}]
   rect metal1 [expr {$x - 0.115}] $dev($name,gy1) [expr {$x + 0.115}] $top
   via1 $x [expr {$top - 0.13}]
@@ -185,6 +196,149 @@ proc finish {cell} {
   gds write $out/$cell.gds
   puts "wrote $out/$cell.gds"
 }
+
+# ---- boot --------------------------------------------------------------------
+start boot
+
+# Flying capacitor, 3 by 4 units, CB plates joined in metal3
+device XCF sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 27.8 nx 3 ny 4
+rect metal3 -48.99 -58.2 48.99 58.2
+foreach cx {-33.06 0 33.06} { rect metal4 [expr {$cx - 1}] -61.0 [expr {$cx + 1}] 57.5 }
+
+# CT bus below the array, up to the CT track
+rect metal4 -35.0 -63.5 54.0 -60.5
+rect metal4 52.0 -63.5 54.0 -16.6
+
+# CB bus to M1 and M2
+rect metal3 48.9 0.5 76.0 10.0
+rect metal3 50.0 -16.2 51.5 1.0
+
+# Tracks: drains and sources below, gates above
+set x2 160.0
+track CB -16.0 50.0 $x2
+track CT -17.6 52.0 $x2 2.0
+via3 52.2 -18.4 53.8 -16.8
+track VDD -20.2 55.0 $x2 2.0
+set k 0
+foreach net {NW GW GX SETONB} { track $net [expr {-22.0 - 0.9 * $k}] 55.0 $x2; incr k }
+track VSS -26.0 55.0 $x2 1.0
+set k 0
+foreach net {G1 G2B GPAB GPB GW_G SETON SETONB_G} { track $net [expr {16.0 + 0.9 * $k}] 55.0 $x2; incr k }
+
+# M1, CB high and VSS low, in a p+ guard at VSS
+mos XM1 $nmos 62.0 0 20 0.5 10
+ring psub 56.0 -12.0 68.0 12.0
+tap_strips XM1 1 0.6 9.4
+rect metal2 57.9 0.5 66.1 9.5
+via2 58.0 0.7 66.0 9.3
+tap_strips XM1 0 -9.4 -0.6
+bar_to_track 57.9 66.1 -0.5 -26.5 -25.5
+via1 57.9 -12.13 66.1 -11.87
+gate_bar XM1
+gate XM1 G1
+
+# M2, CB high and VDD low, in an n+ guard at VDD
+mos XM2 $pmos 74.0 0 10 0.5 4
+ring nwell 71.0 -7.0 77.0 7.0
+tap_strips XM2 1 0.6 4.4
+rect metal2 72.2 0.5 75.8 4.5
+via2 72.3 0.7 75.7 4.3
+tap_strips XM2 0 -4.4 -0.6
+bar_to_track 72.2 75.8 -0.5 -21.2 -19.2
+via1 72.2 -7.13 75.8 -6.87
+gate_bar XM2
+gate XM2 G2B
+
+# Charging chain and well switch in the switched n-well NW
+mos XMPA $pmos 86.0 0 10 0.5 10
+mos XMPB $pmos 95.0 0 10 0.5 10
+mos XMWA $pmos 101.5 0 10 0.5 1
+mos XMWB $pmos 106.0 0 10 0.5 4
+ring nwell 80.0 -7.0 110.0 7.0
+tap_strips XMPA 1 0.6 4.4
+tap_strips XMPB 0 0.6 4.4
+rect metal2 81.9 0.5 99.1 4.5
+tap_strips XMPA 0 -4.4 -0.6
+bar_to_track 81.9 90.1 -0.5 -21.2 -19.2
+tap_strips XMPB 1 -4.4 -0.6
+bar_to_track 90.9 99.1 -0.5 -18.6 -16.6
+gate_bar XMPA
+gate XMPA GPAB
+gate_bar XMPB
+gate XMPB GPB
+sd XMWA 0 NW
+sd XMWA 1 VDD
+gate XMWA GPB
+foreach i {0 2 4} { sd XMWB $i CT }
+foreach i {1 3} { sd XMWB $i NW }
+gate_bar XMWB
+gate XMWB GW_G
+tie NW 109.3 -7.0
+
+# GW logic: PMOS in a VDD well
+mos XMGIP $pmos 116.0 0 2 0.5 1
+mos XMGU $pmos 119.0 0 2 0.5 1
+mos XMGP $pmos 122.0 0 4 0.5 1
+ring nwell 114.0 -5.0 124.5 5.0
+sd XMGIP 0 SETONB
+sd XMGIP 1 VDD
+gate XMGIP SETON
+sd XMGU 0 GW
+sd XMGU 1 VDD
+gate XMGU SETONB_G
+sd XMGP 0 GW
+sd XMGP 1 GX
+gate XMGP G2B
+tie VDD 123.8 -5.0
+
+# GW logic: NMOS in the substrate
+mos XMGI $nmos 130.0 0 1 0.5 1
+mos XMGN $nmos 133.0 0 2 0.5 1
+ring psub 127.5 -5.0 135.0 5.0
+sd XMGI 0 SETONB
+sd XMGI 1 VSS
+gate XMGI SETON
+sd XMGN 0 GW
+sd XMGN 1 GX
+gate XMGN SETONB_G
+tie VSS 128.5 -5.0
+
+# CB-bodied NMOS in a p-well at CB, inside a deep n-well at CT
+ring dnwell 139.0 -6.2 151.0 6.2
+rect pwell 140.5 -4.7 149.5 4.7
+ring psub 141.0 -4.2 149.0 4.2
+mos XMGS $nmos 145.0 0 2 0.5 1
+sd XMGS 0 GX
+sd XMGS 1 CB
+gate XMGS GPB
+tie CT 140.0 -6.23
+tie CB 148.5 -4.2
+
+# Join the gate tracks to their nets between the wells
+foreach {net gnet x} {GW GW_G 111.5 SETONB SETONB_G 112.5} {
+  set y1 $tracky($net)
+  set y2 $tracky($gnet)
+  rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.19}] [expr {$x + 0.13}] [expr {$y2 + 0.19}]
+  via2 $x $y1
+  via2 $x $y2
+}
+
+# Poly resistor from VDD to NW, its guard at VSS
+device XRNW sky130_fd_pr__res_xhigh_po_0p35 156.0 0 l 88
+via1 156.0 44.5
+to_track VDD 156.0 44.5
+via1 156.0 -44.5
+to_track NW 156.0 -44.5
+mcon 155.175 -36.0 155.345 -28.0 vert
+via1 155.26 -28.5
+to_track VSS 155.26 -28.5
+
+# Ports
+foreach net {CT CB VDD VSS G1 G2B GPAB GPB SETON} {
+  set y $tracky($net)
+  pin $net metal3 55.2 [expr {$y - 0.2}] 55.8 [expr {$y + 0.2}]
+}
+finish boot
 
 # ---- ostack ------------------------------------------------------------------
 start ostack
