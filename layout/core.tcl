@@ -343,50 +343,52 @@ finish boot
 # ---- ostack ------------------------------------------------------------------
 start ostack
 
-# M4 and M3 side by side, ten fingers of 10 um
-mos XM4 $nmos 0 0 10 0.5 5
-mos XM3 $nmos 7 0 10 0.5 5
+# M4 and M3 interleaved in one row of ten 10 um fingers; each finger's gate is
+# its own, so the pads pick the device: G4 on top, G3 below
+mos XSTACK $nmos 0 0 10 0.5 10
+set g4 {0 3 4 7 8}
+set g3 {1 2 5 6 9}
+set pitch $dev(XSTACK,pitch)
+set ytop [expr {($dev(XSTACK,gy1) + $dev(XSTACK,gy2)) / 2}]
+foreach f $g4 { via1 [expr {($f - 4.5) * $pitch}] $ytop }
+foreach f $g3 { via1 [expr {($f - 4.5) * $pitch}] [expr {-$ytop}] }
+rect metal2 -4.2 [expr {$ytop - 0.18}] 4.2 [expr {$ytop + 0.18}]
+rect metal2 -4.2 [expr {-$ytop - 0.18}] 4.2 [expr {-$ytop + 0.18}]
 
-# OUT on M4's even strips, upper half
-tap_strips XM4 0 0.6 4.4
-rect metal2 -5.5 0.5 1.4 4.5
+# Strips: OUT, MID, VSS, MID, OUT, ... in three bars
+foreach i {0 4 8} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] 2.0 [expr {$sx + 0.13}] 4.5 }
+foreach i {1 3 5 7 9} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] -1.3 [expr {$sx + 0.13}] 1.3 }
+foreach i {2 6 10} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] -4.5 [expr {$sx + 0.13}] -2.0 }
+rect metal2 -7.5 1.9 4.1 4.6
+rect metal2 -4.1 -1.4 4.1 1.4
+rect metal2 -4.1 -4.6 6.13 -1.9
+via1 5.87 -4.4 6.13 -2.1
 
-# MID: M4's odd strips low, M3's even strips high, and the clamp
-tap_strips XM4 1 -4.4 -0.6
-tap_strips XM3 0 0.6 4.4
-rect metal2 -2.3 -4.5 2.3 -0.5
-rect metal2 1.8 -4.5 4.2 7.7
-rect metal2 4.0 0.5 9.3 4.5
-
-# VSS on M3's odd strips, low, down to the guard
-tap_strips XM3 1 -4.4 -0.6
-rect metal2 4.6 -7.0 9.3 -0.5
-via1 4.8 -7.13 9.1 -6.87
-
-# Vgs clamp: drain and gate on MID, source on G4
-mos XMK $nmos 3.0 7.5 1 0.5 1 botc 0
+# Vgs clamp above the row: drain and gate on MID, source on G4
+mos XMK $nmos 2.0 8.0 1 0.5 1 botc 0
 set left [strip XMK 0]
 set right [strip XMK 1]
 rect metal1 $dev(XMK,gx1) $dev(XMK,gy1) [expr {$right + 0.115}] $dev(XMK,gy2)
 rect metal1 [expr {$right - 0.115}] $dev(XMK,bot) [expr {$right + 0.115}] $dev(XMK,gy2)
-via1 $right 7.5
-
-# Gates, G4 also to the clamp's source
-gate_bar XM4 "" [expr {$left + 0.115}]
-rect metal1 [expr {$left - 0.115}] $dev(XM4,gy1) [expr {$left + 0.115}] $dev(XMK,bot)
-gate_bar XM3
-via1 -1.5 [expr {($dev(XM4,gy1) + $dev(XM4,gy2)) / 2}]
-via1 8.5 [expr {($dev(XM3,gy1) + $dev(XM3,gy2)) / 2}]
+via1 $right $dev(XMK,y)
+via2 $right $dev(XMK,y)
+rect metal3 [expr {$right - 0.19}] -0.165 [expr {$right + 0.19}] [expr {$dev(XMK,y) + 0.165}]
+via2 $right 0
+rect metal1 [expr {$left - 0.115}] [expr {$dev(XMK,bot) - 0.5}] [expr {$left + 0.115}] $dev(XMK,bot)
+via1 $left [expr {$dev(XMK,bot) - 0.37}]
+rect metal2 [expr {$left - 0.13}] $ytop [expr {$left + 0.13}] [expr {$dev(XMK,bot) - 0.24}]
 
 # Substrate guard to VSS
-ring psub -4.0 -7.0 11.0 11.0
+ring psub -6.0 -7.0 6.0 10.5
 
 # Ports
-pin OUT metal2 -5.5 0.5 -4.5 4.5
-pin G4 metal2 -1.65 5.1 -1.35 12.0
-pin G3 metal2 8.35 5.1 8.65 12.0
-pin VSS metal1 -4.115 -3.0 -3.885 3.0
-pin VDD metal2 0.0 11.5 1.0 12.0
+rect metal2 -3.5 $ytop -3.2 11.5
+rect metal2 -3.5 -8.0 -3.2 [expr {-$ytop}]
+pin OUT metal2 -7.5 1.9 -6.6 4.6
+pin G4 metal2 -3.5 11.0 -3.2 11.5
+pin G3 metal2 -3.5 -8.0 -3.2 -7.5
+pin VSS metal1 -6.115 -3.0 -5.885 3.0
+pin VDD metal2 3.5 11.0 4.5 11.5
 finish ostack
 
 # ---- fls ---------------------------------------------------------------------
