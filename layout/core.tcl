@@ -1,5 +1,4 @@
 # High-voltage core layout
-# Run: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
 
 set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
 file mkdir $out
@@ -18,7 +17,7 @@ proc rect {layer x1 y1 x2 y2} {
   paint $layer
 }
 
-# Via stacks, centred or spread over a rectangle
+# Draw a via, centred or spread over a rectangle
 proc via1 {x1 y1 {x2 ""} {y2 ""}} {
   if {$x2 eq ""} { set x2 [expr {$x1 + 0.13}]; set y2 [expr {$y1 + 0.13}]; set x1 [expr {$x1 - 0.13}]; set y1 [expr {$y1 - 0.13}] }
   setbox $x1 $y1 $x2 $y2
@@ -48,8 +47,7 @@ proc pin {name layer x1 y1 x2 y2} {
   port make
 }
 
-# Place a kit device centred at x y and record its terminals.
-# Strip i sits at strip($name,i); gate pads run along the top (gy) and bottom.
+# Place a kit device at x y and record its strips and gate pads
 proc device {name type x y args} {
   set params [magic::gencell_defaults $type sky130 $args]
   set params [sky130::${type}_check $params]
@@ -88,7 +86,7 @@ proc strip {name i} {
   return [expr {$dev($name,x) + ($i - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
 }
 
-# Drop via1 on every other strip (first = 0 or 1) between y1 and y2
+# Drop via1 on every other strip
 proc tap_strips {name first y1 y2} {
   global dev
   for {set i $first} {$i <= $dev($name,nf)} {incr i 2} {
@@ -97,7 +95,7 @@ proc tap_strips {name first y1 y2} {
   }
 }
 
-# Join the top gate pads in metal1, from x1 to x2 at least
+# Join the top gate pads
 proc gate_bar {name {x1 ""} {x2 ""}} {
   global dev
   set a $dev($name,gx1)
@@ -107,7 +105,7 @@ proc gate_bar {name {x1 ""} {x2 ""}} {
   rect metal1 $a $dev($name,gy1) $b $dev($name,gy2)
 }
 
-# Tap ring on the centre lines x1 y1 x2 y2, with metal1 over its local interconnect
+# Draw a tap ring on centre lines, with metal1 over it
 proc ring {kind x1 y1 x2 y2} {
   setbox $x1 $y1 $x2 $y2
   switch $kind {
@@ -138,14 +136,14 @@ proc ring {kind x1 y1 x2 y2} {
   rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
 }
 
-# Horizontal metal3 tracks; a terminal drops to its track in metal2
+# Run a metal3 track, and drop terminals to it in metal2
 proc track {net y x1 x2 {width 0.4}} {
   global tracky
   set tracky($net) $y
   rect metal3 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
 }
 
-# A metal2 bar from y1 down or up to a wide track, with a via2 array on it
+# Extend a metal2 bar onto a wide track
 proc bar_to_track {x1 x2 y1 ty1 ty2} {
   rect metal2 $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y1, $ty2)}]
   via2 [expr {$x1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$x2 - 0.1}] [expr {$ty2 - 0.1}]
@@ -159,7 +157,7 @@ proc to_track {net x y} {
   via2 $x $ty
 }
 
-# Strip i of a device down to its net
+# Take a strip down to its net
 proc sd {name i net {y ""}} {
   global dev
   set x [strip $name $i]
@@ -168,7 +166,7 @@ proc sd {name i net {y ""}} {
   to_track $net $x $y
 }
 
-# Gate up to its net, from the pad row at x
+# Take a gate up to its net
 proc gate {name net {x ""}} {
   global dev
   if {$x eq ""} { set x $dev($name,x) }
@@ -178,7 +176,7 @@ proc gate {name net {x ""}} {
   to_track $net $x [expr {$top - 0.13}]
 }
 
-# A metal1 point (ring side) to a track
+# Tie a ring to its net
 proc tie {net x y} {
   via1 $x $y
   to_track $net $x $y
@@ -200,20 +198,20 @@ proc finish {cell} {
 # ---- boot --------------------------------------------------------------------
 start boot
 
-# Flying capacitor, 3 by 4 units, CB plates joined in metal3
+# Place Cf and join its bottom plates
 device XCF sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 27.8 nx 3 ny 4
 rect metal3 -48.99 -58.2 48.99 58.2
 foreach cx {-33.06 0 33.06} { rect metal4 [expr {$cx - 1}] -61.0 [expr {$cx + 1}] 57.5 }
 
-# CT bus below the array, up to the CT track
+# Run the CT bus to the CT track
 rect metal4 -35.0 -63.5 54.0 -60.5
 rect metal4 52.0 -63.5 54.0 -16.6
 
-# CB bus to M1 and M2
+# Run the CB bus to M1 and M2
 rect metal3 48.9 0.5 76.0 10.0
 rect metal3 50.0 -16.2 51.5 1.0
 
-# Tracks: drains and sources below, gates above
+# Lay drain and source tracks below, gate tracks above
 set x2 160.0
 track CB -16.0 50.0 $x2
 track CT -17.6 52.0 $x2 2.0
@@ -225,7 +223,7 @@ track VSS -26.0 55.0 $x2 1.0
 set k 0
 foreach net {G1 G2B GPAB GPB GW_G SETON SETONB_G} { track $net [expr {16.0 + 0.9 * $k}] 55.0 $x2; incr k }
 
-# M1, CB high and VSS low, in a p+ guard at VSS
+# Draw M1 in its p+ guard
 mos XM1 $nmos 62.0 0 20 0.5 10
 ring psub 56.0 -12.0 68.0 12.0
 tap_strips XM1 1 0.6 9.4
@@ -237,7 +235,7 @@ via1 57.9 -12.13 66.1 -11.87
 gate_bar XM1
 gate XM1 G1
 
-# M2, CB high and VDD low, in an n+ guard at VDD
+# Draw M2 in its n+ guard
 mos XM2 $pmos 74.0 0 10 0.5 4
 ring nwell 71.0 -7.0 77.0 7.0
 tap_strips XM2 1 0.6 4.4
@@ -249,7 +247,7 @@ via1 72.2 -7.13 75.8 -6.87
 gate_bar XM2
 gate XM2 G2B
 
-# Charging chain and well switch in the switched n-well NW
+# Draw the chain and well switch in NW
 mos XMPA $pmos 86.0 0 10 0.5 10
 mos XMPB $pmos 95.0 0 10 0.5 10
 mos XMWA $pmos 101.5 0 10 0.5 1
@@ -275,7 +273,7 @@ gate_bar XMWB
 gate XMWB GW_G
 tie NW 109.3 -7.0
 
-# GW logic: PMOS in a VDD well
+# Draw the GW logic PMOS
 mos XMGIP $pmos 116.0 0 2 0.5 1
 mos XMGU $pmos 119.0 0 2 0.5 1
 mos XMGP $pmos 122.0 0 4 0.5 1
@@ -291,7 +289,7 @@ sd XMGP 1 GX
 gate XMGP G2B
 tie VDD 123.8 -5.0
 
-# GW logic: NMOS in the substrate
+# Draw the GW logic NMOS
 mos XMGI $nmos 130.0 0 1 0.5 1
 mos XMGN $nmos 133.0 0 2 0.5 1
 ring psub 127.5 -5.0 135.0 5.0
@@ -303,7 +301,7 @@ sd XMGN 1 GX
 gate XMGN SETONB_G
 tie VSS 128.5 -5.0
 
-# CB-bodied NMOS in a p-well at CB, inside a deep n-well at CT
+# Isolate MGS in a p-well at CB
 ring dnwell 139.0 -6.2 151.0 6.2
 rect pwell 140.5 -4.7 149.5 4.7
 ring psub 141.0 -4.2 149.0 4.2
@@ -314,7 +312,7 @@ gate XMGS GPB
 tie CT 140.0 -6.23
 tie CB 148.5 -4.2
 
-# Join the gate tracks to their nets between the wells
+# Join gate tracks to their nets
 foreach {net gnet x} {GW GW_G 111.5 SETONB SETONB_G 112.5} {
   set y1 $tracky($net)
   set y2 $tracky($gnet)
@@ -323,7 +321,7 @@ foreach {net gnet x} {GW GW_G 111.5 SETONB SETONB_G 112.5} {
   via2 $x $y2
 }
 
-# Poly resistor from VDD to NW, its guard at VSS
+# Place the NW resistor
 device XRNW sky130_fd_pr__res_xhigh_po_0p35 156.0 0 l 88
 via1 156.0 44.5
 to_track VDD 156.0 44.5
@@ -333,7 +331,7 @@ mcon 155.175 -36.0 155.345 -28.0 vert
 via1 155.26 -28.5
 to_track VSS 155.26 -28.5
 
-# Ports
+# Label the ports
 foreach net {CT CB VDD VSS G1 G2B GPAB GPB SETON} {
   set y $tracky($net)
   pin $net metal3 55.2 [expr {$y - 0.2}] 55.8 [expr {$y + 0.2}]
@@ -343,8 +341,8 @@ finish boot
 # ---- ostack ------------------------------------------------------------------
 start ostack
 
-# M4 and M3 interleaved in one row of ten 10 um fingers; each finger's gate is
-# its own, so the pads pick the device: G4 on top, G3 below
+# Interleave M4 and M3 in one row
+# Each finger's gate is its own, so G4 is joined on the top pads and G3 below.
 mos XSTACK $nmos 0 0 10 0.5 10
 set g4 {0 3 4 7 8}
 set g3 {1 2 5 6 9}
@@ -355,7 +353,7 @@ foreach f $g3 { via1 [expr {($f - 4.5) * $pitch}] [expr {-$ytop}] }
 rect metal2 -4.2 [expr {$ytop - 0.18}] 4.2 [expr {$ytop + 0.18}]
 rect metal2 -4.2 [expr {-$ytop - 0.18}] 4.2 [expr {-$ytop + 0.18}]
 
-# Strips: OUT, MID, VSS, MID, OUT, ... in three bars
+# Strap OUT, MID and VSS strips
 foreach i {0 4 8} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] 2.0 [expr {$sx + 0.13}] 4.5 }
 foreach i {1 3 5 7 9} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] -1.3 [expr {$sx + 0.13}] 1.3 }
 foreach i {2 6 10} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] -4.5 [expr {$sx + 0.13}] -2.0 }
@@ -364,7 +362,7 @@ rect metal2 -4.1 -1.4 4.1 1.4
 rect metal2 -4.1 -4.6 6.13 -1.9
 via1 5.87 -4.4 6.13 -2.1
 
-# Vgs clamp above the row: drain and gate on MID, source on G4
+# Place the Vgs clamp
 mos XMK $nmos 2.0 8.0 1 0.5 1 botc 0
 set left [strip XMK 0]
 set right [strip XMK 1]
@@ -378,10 +376,10 @@ rect metal1 [expr {$left - 0.115}] [expr {$dev(XMK,bot) - 0.5}] [expr {$left + 0
 via1 $left [expr {$dev(XMK,bot) - 0.37}]
 rect metal2 [expr {$left - 0.13}] $ytop [expr {$left + 0.13}] [expr {$dev(XMK,bot) - 0.24}]
 
-# Substrate guard to VSS
+# Ring the stack with a p+ guard
 ring psub -6.0 -7.0 6.0 10.5
 
-# Ports
+# Label the ports
 rect metal2 -3.5 $ytop -3.2 11.5
 rect metal2 -3.5 -8.0 -3.2 [expr {-$ytop}]
 pin OUT metal2 -7.5 1.9 -6.6 4.6
@@ -394,7 +392,7 @@ finish ostack
 # ---- fls ---------------------------------------------------------------------
 start fls
 
-# Tracks: drains and sources below, gates above
+# Lay drain and source tracks below, gate tracks above
 set x1 -1.5
 set x2 48.5
 set k 0
@@ -402,7 +400,7 @@ foreach net {CT CB GPB GPBB NS1 NS2 VSS} { track $net [expr {-8.0 - 0.9 * $k}] $
 set k 0
 foreach net {GPBB_G GPB_G CB_G VDD SETON SETOFF} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
 
-# Latch PMOS in an n-well at CT
+# Draw the latch PMOS
 mos XMLP1 $pmos 2.0 0 4 0.5 1
 mos XMLP2 $pmos 5.0 0 1 1 1
 ring nwell 0.0 -3.5 7.5 3.5
@@ -414,7 +412,7 @@ sd XMLP2 1 CT
 gate XMLP2 GPB_G
 tie CT 6.8 -3.5
 
-# Latch NMOS and clamps in the p-well at CB, inside a deep n-well at CT
+# Isolate the latch NMOS and clamps
 ring dnwell 13.0 -6.2 31.0 6.2
 rect pwell 14.5 -4.7 29.5 4.7
 ring psub 15.0 -4.2 29.0 4.2
@@ -437,7 +435,7 @@ gate XMK2 CB_G
 tie CT 14.0 -6.23
 tie CB 28.0 -4.2
 
-# Join the gate tracks to their nets between the wells
+# Join gate tracks to their nets
 foreach {net gnet x} {GPB GPB_G 9.0 GPBB GPBB_G 10.0 CB CB_G 11.0} {
   set y1 $tracky($net)
   set y2 $tracky($gnet)
@@ -446,7 +444,7 @@ foreach {net gnet x} {GPB GPB_G 9.0 GPBB GPBB_G 10.0 CB CB_G 11.0} {
   via2 $x $y2
 }
 
-# Cascoded set and reset in the substrate
+# Draw the set and reset
 mos XMC1 $nmos 37.0 0 4 0.5 1
 mos XMS1 $nmos 40.0 0 2 1 1
 mos XMC2 $nmos 43.0 0 4 0.5 1
@@ -464,11 +462,11 @@ sd XMS2 0 NS2
 sd XMS2 1 VSS
 gate XMS2 SETOFF
 
-# Guard round the whole, to VSS
+# Ring the latch with a p+ guard
 ring psub -3.0 -14.8 50.0 14.0
 tie VSS 48.0 -14.8
 
-# Ports
+# Label the ports
 foreach {net x} {CT -1.0 CB -0.6 GPB -0.2 GPBB 0.2 VSS -1.0 VDD -1.0 SETON -1.0 SETOFF -1.0} {
   set y $tracky($net)
   pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
