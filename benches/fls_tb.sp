@@ -11,9 +11,9 @@ Rct ctsrc ct 10
 Vcb cbsrc 0 pwl(0 0 't0+5n' 0 't0+8n' {vdd})
 Rcb cbsrc cb 10
 
-* latch, loaded by MPb, MWa and MGs gates
+* latch, loaded by the gates of MPb, MWa and MGS
 Xfls ct cb seton setoff gpb gpbb vdd 0 fls
-Cgpb gpb 0 0.3p
+Cgpb gpb ct 0.3p
 
 .control
 set num_threads=1
@@ -21,6 +21,8 @@ tran 0.02n 60n
 meas tran vct find v(ct) at=50n
 meas tran vgpb find v(gpb) at=50n
 let gpb_off_v = abs(vct - vgpb)
-print gpb_off_v
+meas tran qct integ i(vct) from=19n to=50n
+let latch_charge_pc = -qct * 1e12
+print gpb_off_v latch_charge_pc
 .endc
 .end

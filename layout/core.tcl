@@ -413,13 +413,13 @@ gate XMLP2 GPB_G
 tie CT 6.8 -3.5
 
 # Isolate the latch NMOS and clamps
-ring dnwell 13.0 -6.2 31.0 6.2
-rect pwell 14.5 -4.7 29.5 4.7
-ring psub 15.0 -4.2 29.0 4.2
-mos XMLN1 $nmos 17.5 0 2 0.5 1
-mos XMLN2 $nmos 20.5 0 2 0.5 1
-mos XMK1 $nmos 23.5 0 1 0.5 1
-mos XMK2 $nmos 26.5 0 1 0.5 1
+ring dnwell 13.0 -5.2 26.3 5.2
+rect pwell 14.5 -3.7 24.8 3.7
+ring psub 15.0 -3.2 24.3 3.2
+mos XMLN1 $nmos 16.5 0 2 0.5 1
+mos XMLN2 $nmos 18.5 0 2 0.5 1
+mos XMK1 $nmos 20.5 0 1 0.5 1
+mos XMK2 $nmos 22.5 0 1 0.5 1
 sd XMLN1 0 GPB
 sd XMLN1 1 CB
 gate XMLN1 GPBB_G
@@ -432,8 +432,8 @@ gate XMK1 CB_G
 sd XMK2 0 CB
 sd XMK2 1 GPBB
 gate XMK2 CB_G
-tie CT 14.0 -6.23
-tie CB 28.0 -4.2
+tie CT 14.0 -5.23
+tie CB 23.7 -3.2
 
 # Join gate tracks to their nets
 foreach {net gnet x} {GPB GPB_G 9.0 GPBB GPBB_G 10.0 CB CB_G 11.0} {
