@@ -1,6 +1,6 @@
 # High-voltage core layout
 
-set out [expr {[info exists env(LAYOUT_OUT)] ? $env(LAYOUT_OUT) : "build/layout"}]
+set out build/layout
 file mkdir $out
 set nmos sky130_fd_pr__nfet_g5v0d10v5
 set pmos sky130_fd_pr__pfet_g5v0d10v5
@@ -73,7 +73,6 @@ proc mos {name type x y w l nf args} {
   set dev($name,w) $w
   set dev($name,l) $l
   set dev($name,pitch) $pitch
-  set dev($name,top) [expr {$y + $w / 2.0}]
   set dev($name,bot) [expr {$y - $w / 2.0}]
   set dev($name,gy1) [expr {$y + $w / 2.0 + $pad}]
   set dev($name,gy2) [expr {$y + $w / 2.0 + $pad + 0.23}]
@@ -96,13 +95,9 @@ proc tap_strips {name first y1 y2} {
 }
 
 # Join the top gate pads
-proc gate_bar {name {x1 ""} {x2 ""}} {
+proc gate_bar {name} {
   global dev
-  set a $dev($name,gx1)
-  set b $dev($name,gx2)
-  if {$x1 ne "" && $x1 < $a} { set a $x1 }
-  if {$x2 ne "" && $x2 > $b} { set b $x2 }
-  rect metal1 $a $dev($name,gy1) $b $dev($name,gy2)
+  rect metal1 $dev($name,gx1) $dev($name,gy1) $dev($name,gx2) $dev($name,gy2)
 }
 
 # Draw a tap ring on centre lines, with metal1 over it
@@ -122,6 +117,7 @@ proc ring {kind x1 y1 x2 y2} {
   mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
   mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
   mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
+  # Widen a p+ ring, else its thick-oxide marker is under the 0.6 um minimum width
   set d 0.3
   set diff [expr {$kind eq "psub" ? "mvpsd" : "mvnsd"}]
   if {$kind ne "psub"} { set d 0.085 }
@@ -158,18 +154,18 @@ proc to_track {net x y} {
 }
 
 # Take a strip down to its net
-proc sd {name i net {y ""}} {
+proc sd {name i net} {
   global dev
   set x [strip $name $i]
-  if {$y eq ""} { set y $dev($name,y) }
+  set y $dev($name,y)
   via1 $x $y
   to_track $net $x $y
 }
 
 # Take a gate up to its net
-proc gate {name net {x ""}} {
+proc gate {name net} {
   global dev
-  if {$x eq ""} { set x $dev($name,x) }
+  set x $dev($name,x)
   set top [expr {$dev($name,gy2) + 0.43}]
   rect metal1 [expr {$x - 0.115}] $dev($name,gy1) [expr {$x + 0.115}] $top
   via1 $x [expr {$top - 0.13}]
