@@ -1,0 +1,472 @@
+# High-voltage core layout
+
+set out build/layout
+file mkdir $out
+set nmos sky130_fd_pr__nfet_g5v0d10v5
+set pmos sky130_fd_pr__pfet_g5v0d10v5
+
+# Snap to the 5 nm grid
+proc s {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+
+proc setbox {x1 y1 x2 y2} {
+  box [s $x1]um [s $y1]um [s $x2]um [s $y2]um
+}
+
+proc rect {layer x1 y1 x2 y2} {
+  setbox $x1 $y1 $x2 $y2
+  paint $layer
+}
+
+# Draw a via, centred or spread over a rectangle
+proc via1 {x1 y1 {x2 ""} {y2 ""}} {
+  if {$x2 eq ""} { set x2 [expr {$x1 + 0.13}]; set y2 [expr {$y1 + 0.13}]; set x1 [expr {$x1 - 0.13}]; set y1 [expr {$y1 - 0.13}] }
+  setbox $x1 $y1 $x2 $y2
+  sky130::via1_draw
+}
+
+proc via2 {x1 y1 {x2 ""} {y2 ""}} {
+  if {$x2 eq ""} { set x2 [expr {$x1 + 0.14}]; set y2 [expr {$y1 + 0.14}]; set x1 [expr {$x1 - 0.14}]; set y1 [expr {$y1 - 0.14}] }
+  setbox $x1 $y1 $x2 $y2
+  sky130::via2_draw
+}
+
+proc via3 {x1 y1 x2 y2} {
+  setbox $x1 $y1 $x2 $y2
+  sky130::via3_draw
+}
+
+proc mcon {x1 y1 x2 y2 {dir default}} {
+  setbox $x1 $y1 $x2 $y2
+  sky130::mcon_draw $dir
+}
+
+# Label a port on metal
+proc pin {name layer x1 y1 x2 y2} {
+  rect $layer $x1 $y1 $x2 $y2
+  label $name c $layer
+  port make
+}
+
+# Place a kit device at x y and record its strips and gate pads
+proc device {name type x y args} {
+  set params [magic::gencell_defaults $type sky130 $args]
+  set params [sky130::${type}_check $params]
+  set cell [magic::gencell_makecell sky130::$type {*}$params]
+  setbox $x $y $x $y
+  getcell $cell child 0 0
+  identify $name
+  return $params
+}
+
+proc mos {name type x y w l nf args} {
+  global dev
+  set params [device $name $type $x $y {*}[concat [list w $w l $l nf $nf guard 0] $args]]
+  # One row of gate contacts moves the diffusion off the origin
+  set c [dict get $params topc][dict get $params botc]
+  if {$c eq "10"} { set y [expr {$y - 0.155}] }
+  if {$c eq "01"} { set y [expr {$y + 0.155}] }
+  set pitch [expr {$l + 0.29}]
+  set pad [expr {[string match *pfet* $type] ? 0.205 : 0.16}]
+  set dev($name,nf) $nf
+  set dev($name,x) $x
+  set dev($name,y) $y
+  set dev($name,w) $w
+  set dev($name,l) $l
+  set dev($name,pitch) $pitch
+  set dev($name,bot) [expr {$y - $w / 2.0}]
+  set dev($name,gy1) [expr {$y + $w / 2.0 + $pad}]
+  set dev($name,gy2) [expr {$y + $w / 2.0 + $pad + 0.23}]
+  set dev($name,gx1) [expr {$x - $nf * $pitch / 2.0 + $pitch / 2.0 - $l / 2.0 + 0.02}]
+  set dev($name,gx2) [expr {$x + $nf * $pitch / 2.0 - $pitch / 2.0 + $l / 2.0 - 0.02}]
+}
+
+proc strip {name i} {
+  global dev
+  return [expr {$dev($name,x) + ($i - $dev($name,nf) / 2.0) * $dev($name,pitch)}]
+}
+
+# Drop via1 on every other strip
+proc tap_strips {name first y1 y2} {
+  global dev
+  for {set i $first} {$i <= $dev($name,nf)} {incr i 2} {
+    set sx [strip $name $i]
+    via1 [expr {$sx - 0.13}] $y1 [expr {$sx + 0.13}] $y2
+  }
+}
+
+# Join the top gate pads
+proc gate_bar {name} {
+  global dev
+  rect metal1 $dev($name,gx1) $dev($name,gy1) $dev($name,gx2) $dev($name,gy2)
+}
+
+# Draw a tap ring on centre lines, with metal1 over it
+proc ring {kind x1 y1 x2 y2} {
+  setbox $x1 $y1 $x2 $y2
+  switch $kind {
+    psub { sky130::mvsubconn_guard_draw }
+    nwell { sky130::mvnwell_draw }
+    dnwell {
+      sky130::mvdeep_nwell_draw
+      set x1 [expr {$x1 - 0.03}]; set y1 [expr {$y1 - 0.03}]
+      set x2 [expr {$x2 + 0.03}]; set y2 [expr {$y2 + 0.03}]
+    }
+  }
+  set h 0.085
+  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
+  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
+  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
+  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
+  # Widen a p+ ring, else its thick-oxide marker is under the 0.6 um minimum width
+  set d 0.3
+  set diff [expr {$kind eq "psub" ? "mvpsd" : "mvnsd"}]
+  if {$kind ne "psub"} { set d 0.085 }
+  rect $diff [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y1 + $d}]
+  rect $diff [expr {$x1 - $d}] [expr {$y2 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
+  rect $diff [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x1 + $d}] [expr {$y2 + $d}]
+  rect $diff [expr {$x2 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
+  set m 0.115
+  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
+  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
+  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+}
+
+# Run a metal3 track, and drop terminals to it in metal2
+proc track {net y x1 x2 {width 0.4}} {
+  global tracky
+  set tracky($net) $y
+  rect metal3 $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+# Extend a metal2 bar onto a wide track
+proc bar_to_track {x1 x2 y1 ty1 ty2} {
+  rect metal2 $x1 [expr {min($y1, $ty1)}] $x2 [expr {max($y1, $ty2)}]
+  via2 [expr {$x1 + 0.1}] [expr {$ty1 + 0.1}] [expr {$x2 - 0.1}] [expr {$ty2 - 0.1}]
+}
+
+proc to_track {net x y} {
+  global tracky
+  set ty $tracky($net)
+  if {$ty < $y} { rect metal2 [expr {$x - 0.13}] [expr {$ty - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.13}] } \
+  else { rect metal2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$ty + 0.19}] }
+  via2 $x $ty
+}
+
+# Take a strip down to its net
+proc sd {name i net} {
+  global dev
+  set x [strip $name $i]
+  set y $dev($name,y)
+  via1 $x $y
+  to_track $net $x $y
+}
+
+# Take a gate up to its net
+proc gate {name net} {
+  global dev
+  set x $dev($name,x)
+  set top [expr {$dev($name,gy2) + 0.43}]
+  rect metal1 [expr {$x - 0.115}] $dev($name,gy1) [expr {$x + 0.115}] $top
+  via1 $x [expr {$top - 0.13}]
+  to_track $net $x [expr {$top - 0.13}]
+}
+
+# Tie a ring to its net
+proc tie {net x y} {
+  via1 $x $y
+  to_track $net $x $y
+}
+
+proc start {cell} {
+  cellname create $cell
+  load $cell
+  box 0 0 0 0
+}
+
+proc finish {cell} {
+  global out
+  select top cell
+  gds write $out/$cell.gds
+  puts "wrote $out/$cell.gds"
+}
+
+# ---- boot --------------------------------------------------------------------
+start boot
+
+# Place Cf and join its bottom plates
+device XCF sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 27.8 nx 3 ny 4
+rect metal3 -48.99 -58.2 48.99 58.2
+foreach cx {-33.06 0 33.06} { rect metal4 [expr {$cx - 1}] -61.0 [expr {$cx + 1}] 57.5 }
+
+# Run the CT bus to the CT track
+rect metal4 -35.0 -63.5 54.0 -60.5
+rect metal4 52.0 -63.5 54.0 -16.6
+
+# Run the CB bus to M1 and M2
+rect metal3 48.9 0.5 76.0 10.0
+rect metal3 50.0 -16.2 51.5 1.0
+
+# Lay drain and source tracks below, gate tracks above
+set x2 160.0
+track CB -16.0 50.0 $x2
+track CT -17.6 52.0 $x2 2.0
+via3 52.2 -18.4 53.8 -16.8
+track VDD -20.2 55.0 $x2 2.0
+set k 0
+foreach net {NW GW GX SETONB} { track $net [expr {-22.0 - 0.9 * $k}] 55.0 $x2; incr k }
+track VSS -26.0 55.0 $x2 1.0
+set k 0
+foreach net {G1 G2B GPAB GPB GW_G SETON SETONB_G} { track $net [expr {16.0 + 0.9 * $k}] 55.0 $x2; incr k }
+
+# Draw M1 in its p+ guard
+mos XM1 $nmos 62.0 0 20 0.5 10
+ring psub 56.0 -12.0 68.0 12.0
+tap_strips XM1 1 0.6 9.4
+rect metal2 57.9 0.5 66.1 9.5
+via2 58.0 0.7 66.0 9.3
+tap_strips XM1 0 -9.4 -0.6
+bar_to_track 57.9 66.1 -0.5 -26.5 -25.5
+via1 57.9 -12.13 66.1 -11.87
+gate_bar XM1
+gate XM1 G1
+
+# Draw M2 in its n+ guard
+mos XM2 $pmos 74.0 0 10 0.5 4
+ring nwell 71.0 -7.0 77.0 7.0
+tap_strips XM2 1 0.6 4.4
+rect metal2 72.2 0.5 75.8 4.5
+via2 72.3 0.7 75.7 4.3
+tap_strips XM2 0 -4.4 -0.6
+bar_to_track 72.2 75.8 -0.5 -21.2 -19.2
+via1 72.2 -7.13 75.8 -6.87
+gate_bar XM2
+gate XM2 G2B
+
+# Draw the chain and well switch in NW
+mos XMPA $pmos 86.0 0 10 0.5 10
+mos XMPB $pmos 95.0 0 10 0.5 10
+mos XMWA $pmos 101.5 0 10 0.5 1
+mos XMWB $pmos 106.0 0 10 0.5 4
+ring nwell 80.0 -7.0 110.0 7.0
+tap_strips XMPA 1 0.6 4.4
+tap_strips XMPB 0 0.6 4.4
+rect metal2 81.9 0.5 99.1 4.5
+tap_strips XMPA 0 -4.4 -0.6
+bar_to_track 81.9 90.1 -0.5 -21.2 -19.2
+tap_strips XMPB 1 -4.4 -0.6
+bar_to_track 90.9 99.1 -0.5 -18.6 -16.6
+gate_bar XMPA
+gate XMPA GPAB
+gate_bar XMPB
+gate XMPB GPB
+sd XMWA 0 NW
+sd XMWA 1 VDD
+gate XMWA GPB
+foreach i {0 2 4} { sd XMWB $i CT }
+foreach i {1 3} { sd XMWB $i NW }
+gate_bar XMWB
+gate XMWB GW_G
+tie NW 109.3 -7.0
+
+# Draw the GW logic PMOS
+mos XMGIP $pmos 116.0 0 2 0.5 1
+mos XMGU $pmos 119.0 0 2 0.5 1
+mos XMGP $pmos 122.0 0 4 0.5 1
+ring nwell 114.0 -5.0 124.5 5.0
+sd XMGIP 0 SETONB
+sd XMGIP 1 VDD
+gate XMGIP SETON
+sd XMGU 0 GW
+sd XMGU 1 VDD
+gate XMGU SETONB_G
+sd XMGP 0 GW
+sd XMGP 1 GX
+gate XMGP G2B
+tie VDD 123.8 -5.0
+
+# Draw the GW logic NMOS
+mos XMGI $nmos 130.0 0 1 0.5 1
+mos XMGN $nmos 133.0 0 2 0.5 1
+ring psub 127.5 -5.0 135.0 5.0
+sd XMGI 0 SETONB
+sd XMGI 1 VSS
+gate XMGI SETON
+sd XMGN 0 GW
+sd XMGN 1 GX
+gate XMGN SETONB_G
+tie VSS 128.5 -5.0
+
+# Isolate MGS in a p-well at CB
+ring dnwell 139.0 -6.2 151.0 6.2
+rect pwell 140.5 -4.7 149.5 4.7
+ring psub 141.0 -4.2 149.0 4.2
+mos XMGS $nmos 145.0 0 2 0.5 1
+sd XMGS 0 GX
+sd XMGS 1 CB
+gate XMGS GPB
+tie CT 140.0 -6.23
+tie CB 148.5 -4.2
+
+# Join gate tracks to their nets
+foreach {net gnet x} {GW GW_G 111.5 SETONB SETONB_G 112.5} {
+  set y1 $tracky($net)
+  set y2 $tracky($gnet)
+  rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.19}] [expr {$x + 0.13}] [expr {$y2 + 0.19}]
+  via2 $x $y1
+  via2 $x $y2
+}
+
+# Place the NW resistor
+device XRNW sky130_fd_pr__res_xhigh_po_0p35 156.0 0 l 88
+via1 156.0 44.5
+to_track VDD 156.0 44.5
+via1 156.0 -44.5
+to_track NW 156.0 -44.5
+mcon 155.175 -36.0 155.345 -28.0 vert
+via1 155.26 -28.5
+to_track VSS 155.26 -28.5
+
+# Label the ports
+foreach net {CT CB VDD VSS G1 G2B GPAB GPB SETON} {
+  set y $tracky($net)
+  pin $net metal3 55.2 [expr {$y - 0.2}] 55.8 [expr {$y + 0.2}]
+}
+finish boot
+
+# ---- ostack ------------------------------------------------------------------
+start ostack
+
+# Interleave M4 and M3 in one row
+# Each finger's gate is its own, so G4 is joined on the top pads and G3 below.
+mos XSTACK $nmos 0 0 10 0.5 10
+set g4 {0 3 4 7 8}
+set g3 {1 2 5 6 9}
+set pitch $dev(XSTACK,pitch)
+set ytop [expr {($dev(XSTACK,gy1) + $dev(XSTACK,gy2)) / 2}]
+foreach f $g4 { via1 [expr {($f - 4.5) * $pitch}] $ytop }
+foreach f $g3 { via1 [expr {($f - 4.5) * $pitch}] [expr {-$ytop}] }
+rect metal2 -4.2 [expr {$ytop - 0.18}] 4.2 [expr {$ytop + 0.18}]
+rect metal2 -4.2 [expr {-$ytop - 0.18}] 4.2 [expr {-$ytop + 0.18}]
+
+# Strap OUT, MID and VSS strips
+foreach i {0 4 8} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] 2.0 [expr {$sx + 0.13}] 4.5 }
+foreach i {1 3 5 7 9} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] -1.3 [expr {$sx + 0.13}] 1.3 }
+foreach i {2 6 10} { set sx [strip XSTACK $i]; via1 [expr {$sx - 0.13}] -4.5 [expr {$sx + 0.13}] -2.0 }
+rect metal2 -7.5 1.9 4.1 4.6
+rect metal2 -4.1 -1.4 4.1 1.4
+rect metal2 -4.1 -4.6 6.13 -1.9
+via1 5.87 -4.4 6.13 -2.1
+
+# Place the Vgs clamp
+mos XMK $nmos 2.0 8.0 1 0.5 1 botc 0
+set left [strip XMK 0]
+set right [strip XMK 1]
+rect metal1 $dev(XMK,gx1) $dev(XMK,gy1) [expr {$right + 0.115}] $dev(XMK,gy2)
+rect metal1 [expr {$right - 0.115}] $dev(XMK,bot) [expr {$right + 0.115}] $dev(XMK,gy2)
+via1 $right $dev(XMK,y)
+via2 $right $dev(XMK,y)
+rect metal3 [expr {$right - 0.19}] -0.165 [expr {$right + 0.19}] [expr {$dev(XMK,y) + 0.165}]
+via2 $right 0
+rect metal1 [expr {$left - 0.115}] [expr {$dev(XMK,bot) - 0.5}] [expr {$left + 0.115}] $dev(XMK,bot)
+via1 $left [expr {$dev(XMK,bot) - 0.37}]
+rect metal2 [expr {$left - 0.13}] $ytop [expr {$left + 0.13}] [expr {$dev(XMK,bot) - 0.24}]
+
+# Ring the stack with a p+ guard
+ring psub -6.0 -7.0 6.0 10.5
+
+# Label the ports
+rect metal2 -3.5 $ytop -3.2 11.5
+rect metal2 -3.5 -8.0 -3.2 [expr {-$ytop}]
+pin OUT metal2 -7.5 1.9 -6.6 4.6
+pin G4 metal2 -3.5 11.0 -3.2 11.5
+pin G3 metal2 -3.5 -8.0 -3.2 -7.5
+pin VSS metal1 -6.115 -3.0 -5.885 3.0
+pin VDD metal2 3.5 11.0 4.5 11.5
+finish ostack
+
+# ---- fls ---------------------------------------------------------------------
+start fls
+
+# Lay drain and source tracks below, gate tracks above
+set x1 -1.5
+set x2 48.5
+set k 0
+foreach net {CT CB GPB GPBB NS1 NS2 VSS} { track $net [expr {-8.0 - 0.9 * $k}] $x1 $x2; incr k }
+set k 0
+foreach net {GPBB_G GPB_G CB_G VDD SETON SETOFF} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
+
+# Draw the latch PMOS
+mos XMLP1 $pmos 2.0 0 4 0.5 1
+mos XMLP2 $pmos 5.0 0 1 1 1
+ring nwell 0.0 -3.5 7.5 3.5
+sd XMLP1 0 GPB
+sd XMLP1 1 CT
+gate XMLP1 GPBB_G
+sd XMLP2 0 GPBB
+sd XMLP2 1 CT
+gate XMLP2 GPB_G
+tie CT 6.8 -3.5
+
+# Isolate the latch NMOS and clamps
+ring dnwell 13.0 -5.2 26.3 5.2
+rect pwell 14.5 -3.7 24.8 3.7
+ring psub 15.0 -3.2 24.3 3.2
+mos XMLN1 $nmos 16.5 0 2 0.5 1
+mos XMLN2 $nmos 18.5 0 2 0.5 1
+mos XMK1 $nmos 20.5 0 1 0.5 1
+mos XMK2 $nmos 22.5 0 1 0.5 1
+sd XMLN1 0 GPB
+sd XMLN1 1 CB
+gate XMLN1 GPBB_G
+sd XMLN2 0 GPBB
+sd XMLN2 1 CB
+gate XMLN2 GPB_G
+sd XMK1 0 CB
+sd XMK1 1 GPB
+gate XMK1 CB_G
+sd XMK2 0 CB
+sd XMK2 1 GPBB
+gate XMK2 CB_G
+tie CT 14.0 -5.23
+tie CB 23.7 -3.2
+
+# Join gate tracks to their nets
+foreach {net gnet x} {GPB GPB_G 9.0 GPBB GPBB_G 10.0 CB CB_G 11.0} {
+  set y1 $tracky($net)
+  set y2 $tracky($gnet)
+  rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.19}] [expr {$x + 0.13}] [expr {$y2 + 0.19}]
+  via2 $x $y1
+  via2 $x $y2
+}
+
+# Draw the set and reset
+mos XMC1 $nmos 37.0 0 4 0.5 1
+mos XMS1 $nmos 40.0 0 2 1 1
+mos XMC2 $nmos 43.0 0 4 0.5 1
+mos XMS2 $nmos 46.0 0 4 0.5 1
+sd XMC1 0 GPB
+sd XMC1 1 NS1
+gate XMC1 VDD
+sd XMS1 0 NS1
+sd XMS1 1 VSS
+gate XMS1 SETON
+sd XMC2 0 GPBB
+sd XMC2 1 NS2
+gate XMC2 VDD
+sd XMS2 0 NS2
+sd XMS2 1 VSS
+gate XMS2 SETOFF
+
+# Ring the latch with a p+ guard
+ring psub -3.0 -14.8 50.0 14.0
+tie VSS 48.0 -14.8
+
+# Label the ports
+foreach {net x} {CT -1.0 CB -0.6 GPB -0.2 GPBB 0.2 VSS -1.0 VDD -1.0 SETON -1.0 SETOFF -1.0} {
+  set y $tracky($net)
+  pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+finish fls
+
+quit -noprompt
