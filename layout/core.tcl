@@ -389,10 +389,13 @@ finish ostack
 start fls
 
 # Lay drain and source tracks below, gate tracks above
+# NS1 and NS2 float whenever their set device is off, so their short tracks
+# lie beside VSS, away from GPBB, which jumps with CB at every lift.
 set x1 -1.5
 set x2 48.5
 set k 0
-foreach net {CT CB GPB GPBB NS1 NS2 VSS} { track $net [expr {-8.0 - 0.9 * $k}] $x1 $x2; incr k }
+foreach net {CT CB GPB GPBB VSS} { track $net [expr {-8.0 - 0.9 * $k}] $x1 $x2; incr k }
+foreach net {NS1 NS2} { track $net [expr {-8.0 - 0.9 * $k}] 35.5 47.5; incr k }
 set k 0
 foreach net {GPBB_G GPB_G CB_G VDD SETON SETOFF} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
 
