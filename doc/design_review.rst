@@ -1,8 +1,9 @@
 Design review
 =============
 
-This table follows the plan's design review (findings DR-1 to DR-16) and a
-second reading of the plan and the specification (cases R2-1 to R2-3). Each
+This table follows the plan's design review (findings DR-1 to DR-16), a
+second reading of the plan and the specification (cases R2-1 to R2-3), and
+the review of the first cut (findings DR-17 to DR-27). Each
 entry gives the failing case, its severity, the fix in this design and the run
 that covers it now. "Pending" means the part or the run does not exist yet, and
 the item stands in ``signoff/pending``.
@@ -125,6 +126,81 @@ the item stands in ``signoff/pending``.
      - MPa turns off before M3 turns on.
      - Drive-path block bench gap ``supply to ground``; stress bench
        two-level pulse.
+   * - DR-17
+     - I2 without a supply phase first lifts CB under an empty Cf, reverses it
+       by about 0.6 V, and the next fall forward-biases the latch's n-well by
+       1.09 to 1.19 V.
+     - damages a device (latch-up)
+     - A doubled request is served only while OUT, sensed with CB at VSS,
+       reads above about VDD/2 (see DR-24); otherwise the pulser stays off.
+     - @DR17@
+   * - DR-18
+     - The lift came 7 to 11 ns after I2 but the fall 2.5 to 3.7 ns after I3,
+       so the doubled plateau lasted 23 to 25 ns for a programmed 30 ns.
+     - breaks the pulse shape
+     - The three edge delays are matched in nov.
+     - @DR18@
+   * - DR-19
+     - The comparator's 4 to 6 mV offset sigma put the supply screen at -3.8
+       to +4.2 % and the ground screen outside its window at ss_cold.
+     - breaks limits
+     - A preamplifier with output offset storage, enabled by CMP_EN in test
+       only (see DR-23).
+     - @DR19@
+   * - DR-20
+     - The forward-bias figure scanned p+ into n-well only; the NMOS in the
+       isolated p-well at CB were not watched.
+     - unmeasured hazard
+     - The measurement also scans every NMOS whose body is not ground and the
+       isolated p-well (CB) into its deep n-well (CT).
+     - @DR20@
+   * - DR-21
+     - The worst gate figure (5.41 V) was a long-channel delay node in nov
+       kicked past VDD by its buffer.
+     - margin
+     - Such nodes are held firmly.
+     - @DR21@
+   * - DR-22
+     - Idle current was measured only in a held ground phase.
+     - gap in a row
+     - The idle bench measures a settled off state after power-up and a held
+       ground phase, test pins at their TE-low values, and prints the larger.
+     - Idle bench ``off_ua``, ``ground_ua`` and ``current_ua`` at every
+       corner; rows ground_no_path and idle_current_stretch.
+   * - DR-23
+     - A pair large enough to size its offset away loads TAP like TAP itself,
+       and storing the offset during DIV_RST stores the reference.
+     - breaks limits
+     - A small pair with output offset storage during CMP_AZ, both inputs on
+       REFS; TAP reconnected while its reset is still on.
+     - @DR23@
+   * - DR-24
+     - A flag set by the supply request is fooled by a 2 ns I1, so CB lifts
+       under an empty Cf and the isolated p-well forward-biases into its deep
+       n-well.
+     - breaks limits (latch-up risk)
+     - No flag: nov senses OUT through an NMOS with its gate at VDD and lets
+       the lift happen only while OUT reads above about VDD/2.
+     - @DR24@
+   * - DR-25
+     - DIV_RST rising on the edge where S2 falls resets TAP during the doubled
+       decision and puts about 5.3 V across the upper Ct unit.
+     - damages a device, breaks a limit in test
+     - DIV_RST rises only after S3 has been high for four periods.
+     - @DR25@
+   * - DR-26
+     - The fall budget left out the SETON and M3 steps and Ctop.
+     - margin
+     - Fall restated; M1 is 200 um (12 ohm) and the stack 110 ohm at ss_hot.
+     - Pulse bench ``fall_ns`` and stress bench ``cb_under_v`` at every
+       corner; rows fall and cb_under.
+   * - DR-27
+     - NW charges only through p+ junctions until MWa conducts, 0.61 V of
+       forward bias on the supply ramp.
+     - breaks a limit
+     - A 0.5 Mohm poly resistor (res_xhigh_po, 0.35 by 88 um) from VDD to NW;
+       VDD ramps in 10 us or more.
+     - @DR27@
    * - R2-1
      - Ground phase: with OUT, CT and CB at 0 the latch is unpowered and
        GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD

@@ -124,4 +124,13 @@ MWa turns on. Both stay open in `signoff/pending`. The reversal itself needs a
 change to the phase table (no lift without a charged Cf), which the plan does
 not have.
 
+## Cascode source coupled to GPBB in the drawn latch
+
+Stress bench, tt, 5.0 V, with fls extracted: the set device XMS1 saw 6.59 V
+from gate to source. Its source (NS1, between it and the cascode) ran on a
+50 um metal3 track beside GPBB's, 4.3 fF apart, and floats while SETON is low,
+so the lift of GPBB with CB carried it to 6.57 V. In the schematic it stayed
+near 4 V. NS1 and NS2 now run on short tracks beside VSS (0.13 fF to GPBB),
+and the figure fell to 5.50 V, now set by the reset cascode as GPBB is
+clamped a threshold below CB in the ground phase.
 
