@@ -12,9 +12,13 @@ import numpy as np
 NS = 1e-9
 PULSE_COLUMNS = ("i1", "i2", "i3", "vdd", "vdd_lv", "out", "cb", "gpb", "gpbb", "idd", "idd_lv")
 GROUNDS = ("0", "gnd")
+# Every isolated p-well (an NMOS body off ground) sits in the deep n-well at CT
+DEEP_WELL = "out"
 SUPPLY_LEVEL = 0.95
 DOUBLED_LEVEL = 1.75
 GROUND_LEVEL = 0.10
+SUPPLY_EDGE = 0.5
+DOUBLED_EDGE = 1.5
 GROUND_DELAY = 30 * NS
 PEAK_TAIL = 10 * NS
 PERIOD_LEAD = 100 * NS
@@ -186,7 +190,7 @@ def find_pulses(columns):
             raise Failure(f"pulse {number}: the data ends before 30 ns into the ground phase")
         release = next_after(ends, start)
         pulses.append({"start": float(start), "supply_end": min(lift, release) if release is not None else lift,
-                       "doubled_end": ground, "next": float(following)})
+                       "lift": float(lift), "doubled_end": ground, "next": float(following)})
     return pulses
 
 
@@ -205,6 +209,39 @@ def energy_windows(pulses, time):
             begin = time[0]
         windows.append((begin, end))
     return windows
+
+
+def crossing_after(time, wave, level, start, stop, above):
+    """The first time after start at which wave passes level, if it starts on the other side."""
+    if (value_at(time, wave, start) >= level) == above:
+        return None
+    return first_reach(time, wave, level, start, stop, above)
+
+
+def output_edges(time, out, pulse, supply):
+    """The three delays from the pins and the two output phase widths, in ns."""
+    stop = min(pulse["next"], time[-1])
+    rise = crossing_after(time, out, SUPPLY_EDGE * supply, pulse["start"], stop, True)
+    lift = crossing_after(time, out, DOUBLED_EDGE * supply, pulse["lift"], stop, True)
+    drop = crossing_after(time, out, DOUBLED_EDGE * supply, pulse["doubled_end"], stop, False)
+    edges = {"delay_supply": None, "delay_doubled": None, "delay_ground": None, "supply_width": None, "doubled_width": None}
+    if rise is not None:
+        edges["delay_supply"] = (rise - pulse["start"]) / NS
+    if lift is not None:
+        edges["delay_doubled"] = (lift - pulse["lift"]) / NS
+    if drop is not None:
+        edges["delay_ground"] = (drop - pulse["doubled_end"]) / NS
+    if rise is not None and lift is not None:
+        edges["supply_width"] = (lift - rise) / NS
+    if lift is not None and drop is not None:
+        edges["doubled_width"] = (drop - lift) / NS
+    edges["supply_target"] = (pulse["lift"] - pulse["start"]) / NS
+    edges["doubled_target"] = (pulse["doubled_end"] - pulse["lift"]) / NS
+    return edges
+
+
+def text(value, unit="ns"):
+    return "none" if value is None else f"{value:.3f} {unit}"
 
 
 def measure_pulse(folder):
@@ -254,13 +291,19 @@ def measure_pulse(folder):
         gpbb_doubled = value_at(time, columns["gpbb"] - columns["cb"], doubled_end)
         upsets = int(abs(gpb_supply) > RAIL_TOLERANCE) + int(abs(gpb_doubled) > RAIL_TOLERANCE)
 
+        # Time the output against the pins
+        timing = output_edges(time, out, pulse, supply)
+
         energy = integral(time, power, *window) / NS
         results.append({"ok": ok, "supply": supply, "level": level, "peak": peak, "ground": ground, "rise": rise,
-                        "fall": fall, "upsets": upsets, "gpb": gpb_supply, "gpbb": gpbb_doubled, "energy": energy})
+                        "fall": fall, "upsets": upsets, "gpb": gpb_supply, "gpbb": gpbb_doubled, "energy": energy} | timing)
         say(f"pulse {number} at {pulse['start'] / NS:.2f} ns: VDD {supply:.4g} V, T1 end {level:.4g} V, "
             f"peak {peak:.4g} V, ground {ground:.4g} V, rise {'none' if rise is None else f'{rise:.3f} ns'}, "
             f"fall {'none' if fall is None else f'{fall:.3f} ns'}, GPB-CB {gpb_supply:+.3f} V, GPB-OUT {gpb_doubled:+.3f} V, "
             f"GPBB-CB {gpbb_doubled:+.3f} V, energy {energy:.4g} nJ over {(window[1] - window[0]) / NS:.1f} ns")
+        say(f"pulse {number} delays: supply {text(timing['delay_supply'])}, doubled {text(timing['delay_doubled'])}, "
+            f"ground {text(timing['delay_ground'])}; widths: supply {text(timing['supply_width'])} "
+            f"of {timing['supply_target']:.3f} ns, doubled {text(timing['doubled_width'])} of {timing['doubled_target']:.3f} ns")
 
     figures = {
         "function_ok": int(all(result["ok"] for result in results)),
@@ -282,6 +325,25 @@ def measure_pulse(folder):
         "gpbb_t2_v": max(abs(result["gpbb"]) for result in results),
         "pulses": len(results),
     }
+
+    # Report the slowest delay and the width farthest from its target
+    for name, key in (("delay_supply_ns", "delay_supply"), ("delay_doubled_ns", "delay_doubled"), ("delay_ground_ns", "delay_ground")):
+        missed = [number for number, result in enumerate(results, 1) if result[key] is None]
+        if missed:
+            say(f"{name} left out: the output crossing was not found in pulse {', '.join(map(str, missed))}")
+        else:
+            figures[name] = max(result[key] for result in results)
+    if all(result[key] is not None for result in results for key in ("delay_supply", "delay_doubled", "delay_ground")):
+        figures["delay_spread_ns"] = max(max(result[key] for key in ("delay_supply", "delay_doubled", "delay_ground"))
+                                         - min(result[key] for key in ("delay_supply", "delay_doubled", "delay_ground"))
+                                         for result in results)
+    for name, key in (("supply_width_ns", "supply_width"), ("doubled_width_ns", "doubled_width")):
+        missed = [number for number, result in enumerate(results, 1) if result[key] is None]
+        if missed:
+            say(f"{name} left out: the output crossings were not found in pulse {', '.join(map(str, missed))}")
+        else:
+            target = key.replace("width", "target")
+            figures[name] = max((result for result in results), key=lambda result: abs(result[key] - result[target]))[key]
     return figures, []
 
 
@@ -419,7 +481,7 @@ def flatten(cards, subcircuits, shared, path="", ports=None, depth=0):
 def measure_stress(folder):
     path = folder / "stress.dat"
     columns = read_data(path)
-    need(columns, ("cb",), path)
+    need(columns, ("cb", DEEP_WELL), path)
     time = columns["time"]
     devices = flatten(*read_netlist(folder))
     mos = [device for device in devices if device[0] != "cap_mim_m3"]
@@ -460,6 +522,11 @@ def measure_stress(folder):
         if kind == "pfet":
             judge("nw_forward_v", drain - body, name, "d-b")
             judge("nw_forward_v", source - body, name, "s-b")
+        elif nodes[3] != "0":
+            judge("nw_forward_v", body - drain, name, "b-d")
+            judge("nw_forward_v", body - source, name, "b-s")
+            if nodes[3] != DEEP_WELL:
+                judge("nw_forward_v", body - columns[DEEP_WELL], name, "b-dnw")
     for _, name, (top, bottom) in mims:
         judge("vmim_max_v", np.abs(volts(top) - volts(bottom)), name, "c0-c1")
     judge("cb_under_v", -columns["cb"], "cb", "0-cb")

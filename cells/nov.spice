@@ -10,7 +10,55 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XN2 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
 .ends
 
+* invert, rising late
+* The long device sits in series with its gate tied to a rail, so the input
+* couples into the slow node only through a minimum switch.
+.subckt nov_rise_late IN OUT VDD VSS length=4
+XP1 MID IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+XPR OUT VSS MID VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l={length} ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, sets the rise delay
+XN1 OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, falls early
+XC VSS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the node
+.ends
+
+* invert, falling late
+.subckt nov_fall_late IN OUT VDD VSS length=8
+XP1 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, rises early
+XN1 OUT IN MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+XNR MID VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l={length} ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, sets the fall delay
+XC VSS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the node
+.ends
+
 .subckt nov REQ_S REQ_D REQ_G OUT G1 G2B GPAB SETON SETOFF G3 G4 VDD VSS
+
+* sense OUT, which equals Cf's voltage while M1 holds CB
+* The pass device's gate is at VDD, so SENSE never passes VDD while OUT
+* reaches 2 VDD. The keeper restores SENSE to VDD once it reads high, so the
+* reader draws no current.
+XSN OUT VDD SENSE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ passes OUT up to VDD less a threshold
+XSK SENSE OUT_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, XSN overpowers it
+XSRP OUT_LOW SENSE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near VDD/2
+XSRN OUT_LOW SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trips near VDD/2
+XSOP OUT_OK OUT_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XSON OUT_OK OUT_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+
+* admit the doubled request only with Cf charged, and hold its end
+* The end of doubled is held back to match the lift's own delay, so the
+* doubled plateau lasts as long as the programmed phase.
+XDP1 DOUBLED_P REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+XDP2 DOUBLED_P OUT_OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
+XDPR DOUBLED_B VSS DOUBLED_P VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, delays the end of doubled
+XDN1 DOUBLED_B REQ_D DOUBLED_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair, starts the lift early
+XDN2 DOUBLED_N1 OUT_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XDC VSS DOUBLED_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the node
+XDF DOUBLED_B DOUBLED_SLOW VDD VSS nov_fall_late length=20
+XBDOUBLED DOUBLED_SLOW REQ_D_HOLD VDD VSS nov_buffer
+
+* delay the start of supply
+* MPa turns on as late as the lift comes after I2, so the supply phase keeps
+* its programmed width; its end stays early.
+XSF REQ_S SUPPLY_B VDD VSS nov_fall_late length=20
+XSR SUPPLY_B SUPPLY_SLOW VDD VSS nov_rise_late length=11
+XBSUPPLY SUPPLY_SLOW REQ_S_LATE VDD VSS nov_buffer
 
 * sense the driven gates
 XPSA1 GPAB_STAGE1 GPAB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
@@ -58,10 +106,10 @@ XBREADY_LATE READY_LATE_SLOW READY_LATE VDD VSS nov_buffer
 XBRESET_DONE RESET_DONE_SLOW RESET_DONE VDD VSS nov_buffer
 
 * drive MPa
-XPA1 GPAB_PRE REQ_S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPA1 GPAB_PRE REQ_S_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA2 GPAB_PRE SETON_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA3 GPAB_PRE G3_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XGPAB_N1 GPAB_PRE REQ_S GPAB_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XGPAB_N1 GPAB_PRE REQ_S_LATE GPAB_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XGPAB_N2 GPAB_N1 SETON_HIGH GPAB_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNA3 GPAB_N2 G3_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XPAB1 GPAB_B GPAB_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper
@@ -80,10 +128,10 @@ XPGB1 G3 G3_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 p
 XNGB1 G3 G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.08 pF falls fast
 
 * pulse the latch off
-XPX1 READY_B REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPX1 READY_B REQ_D_HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPX2 READY_B SETON_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPX3 READY_B GPAB_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XREADY_N1 READY_B REQ_D READY_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XREADY_N1 READY_B REQ_D_HOLD READY_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XREADY_N2 READY_N1 SETON_LOW READY_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNX3 READY_N2 GPAB_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XPXL1 READY_LATE_SLOW READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the pulse width with CXL
@@ -103,11 +151,11 @@ XPFB2 SETOFF SETOFF_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 XNFB2 SETOFF SETOFF_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.02 pF
 
 * drive M1
-XG1_P1 G1_P1 REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel triple under G2B_LOW
+XG1_P1 G1_P1 REQ_D_HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel triple under G2B_LOW
 XP12 G1_P1 RESET_DONE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel triple
 XP13 G1_P1 SETOFF_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ parallel triple
 XP14 G1_PRE G2B_LOW G1_P1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series with the triple
-XG1_N1 G1_PRE REQ_D G1_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XG1_N1 G1_PRE REQ_D_HOLD G1_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XG1_N2 G1_N1 RESET_DONE G1_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XN13 G1_N2 SETOFF_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XN14 G1_PRE G2B_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds M1 off while M2 is on
@@ -117,9 +165,9 @@ XP1B2 G1 G1_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=
 XN1B2 G1 G1_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.33 pF in 1.5 ns at ss_hot
 
 * drive M2
-XP21 G2B_PRE REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XP21 G2B_PRE REQ_D_HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XP22 G2B_PRE G1_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XG2B_N1 G2B_PRE REQ_D G2B_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XG2B_N1 G2B_PRE REQ_D_HOLD G2B_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
 XN22 G2B_N1 G1_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
 XP2B1 G2B_B G2B_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper
 XN2B1 G2B_B G2B_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ taper
@@ -127,9 +175,9 @@ XP2B2 G2B G2B_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.4
 XN2B2 G2B G2B_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.06 pF falls in 1 ns at ss_hot
 
 * hold the latch set
-XSETON_P1 SETON_P1 REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XSETON_P1 SETON_P1 REQ_D_HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
 XPS2 SETON_PRE G1_NOT_HIGH SETON_P1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XNS1 SETON_PRE REQ_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNS1 SETON_PRE REQ_D_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNS2 SETON_PRE G1_NOT_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPSB1 SETON_B SETON_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNSB1 SETON_B SETON_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum

@@ -62,6 +62,17 @@ def fine(start, stop, rng):
 
 # Pulse waveforms
 
+def edge_delays(start_level, supply_level, plateau, target, rise_constant, peak, floor, fall_constant):
+    """The three delays and two widths that the exponential edges give, in ns, where the edges cross."""
+    supply = SETTLE * math.log((supply_level - start_level) / (supply_level - 0.5 * VDD)) / NS
+    if target <= 1.5 * VDD:
+        return {"delay_supply": supply}
+    doubled = rise_constant * math.log((target - plateau) / (target - 1.5 * VDD)) / NS
+    ground = fall_constant * math.log((peak - floor) / (1.5 * VDD - floor)) / NS
+    return {"delay_supply": supply, "delay_doubled": doubled, "delay_ground": ground,
+            "supply_width": T1 / NS + doubled - supply, "doubled_width": T2 / NS + ground - doubled}
+
+
 def make_pulses(shapes, end=None, seed=1):
     """Waves of reference pulses and what each pulse should measure."""
     rng = np.random.default_rng(seed)
@@ -93,6 +104,7 @@ def make_pulses(shapes, end=None, seed=1):
                                (fall + EDGE / 2, 0), (end, 0)])
 
         # Shape the output
+        level_before = level
         supply_level = shape["supply"] * VDD
         inside = time >= start
         out[inside] = exponential(time[inside], start, level, supply_level, SETTLE)
@@ -133,7 +145,8 @@ def make_pulses(shapes, end=None, seed=1):
         if 0.1 * peak > floor:
             fall = fall_constant * math.log((0.9 * peak - floor) / (0.1 * peak - floor)) / NS
         expected.append({"supply": plateau / VDD, "peak": peak / VDD, "ground": ground / VDD, "rise": rise,
-                         "fall": fall, "charge": shape["current"] * (T1 - RAMP) + shape.get("early", 0.0) * 10 * NS})
+                         "fall": fall, "charge": shape["current"] * (T1 - RAMP) + shape.get("early", 0.0) * 10 * NS}
+                        | edge_delays(level_before, supply_level, plateau, target, rise_constant, peak, floor, fall_constant))
 
     gpb += cb
     for start in starts:
@@ -257,6 +270,39 @@ def test_supply_and_ground_flags(tmp_path):
     write_pulses(tmp_path, waves)
     figures = run("pulse", tmp_path)[1]
     assert figures["function_ok"] == 0 and figures["first_ok"] == 0
+
+
+@pytest.mark.parametrize("shift", [0, 1, 2])
+def test_edge_delays_and_widths(tmp_path, shift):
+    rises = rotate([1.5, 6.0, 3.0], shift)
+    falls = rotate([3.0, 1.0, 0.5], shift)
+    shapes = [shape(rise_ns=rise, fall_tau_ns=fall) for rise, fall in zip(rises, falls)]
+    waves, expected = make_pulses(shapes, seed=shift + 5)
+    write_pulses(tmp_path, waves)
+    done, figures = run("pulse", tmp_path)
+    assert done.returncode == 0, done.stderr
+
+    # Check the slowest delays and the widths farthest from 30 ns
+    for name in ("delay_supply", "delay_doubled", "delay_ground"):
+        assert figures[f"{name}_ns"] == pytest.approx(max(pulse[name] for pulse in expected), abs=0.02), name
+    for name in ("supply_width", "doubled_width"):
+        worst = max((pulse[name] for pulse in expected), key=lambda width: abs(width - 30))
+        assert figures[f"{name}_ns"] == pytest.approx(worst, abs=0.02), name
+    spread = max(max(pulse[name] for name in ("delay_supply", "delay_doubled", "delay_ground"))
+                 - min(pulse[name] for name in ("delay_supply", "delay_doubled", "delay_ground")) for pulse in expected)
+    assert figures["delay_spread_ns"] == pytest.approx(spread, abs=0.03)
+    assert figures["doubled_width_ns"] < 30 and figures["supply_width_ns"] > 30
+
+
+def test_short_doubled_phase_leaves_widths_out(tmp_path):
+    waves, _ = make_pulses([shape(), shape(peak=1.40)])
+    write_pulses(tmp_path, waves)
+    done, figures = run("pulse", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert "delay_supply_ns" in figures
+    assert "delay_doubled_ns" not in figures and "delay_ground_ns" not in figures
+    assert "supply_width_ns" not in figures and "doubled_width_ns" not in figures
+    assert "delay_doubled_ns left out" in done.stderr and "found in pulse 2" in done.stderr
 
 
 def test_upsets_counted_at_phase_ends(tmp_path):
@@ -430,13 +476,13 @@ MIMS = {"xdut.x1.xc": ("out", "xdut.x1.mid")}
 NODES = ("out", "cb", "nwell", "xdut.x1.g", "xdut.x1.mid")
 
 
-def reference(voltages):
+def reference(voltages, devices=DEVICES):
     """The five figures, worked out device by device."""
     def volts(node):
         return np.zeros_like(voltages["out"]) if node == "0" else voltages[node]
 
     gate, junction, forward = [], [], []
-    for kind, nodes in DEVICES.values():
+    for kind, nodes in devices.values():
         drain, gate_node, source, body = map(volts, nodes)
         gate += [abs(gate_node - drain).max(), abs(gate_node - source).max(), abs(gate_node - body).max()]
         junction += [abs(drain - source).max(), abs(drain - body).max(), abs(source - body).max()]
@@ -444,6 +490,8 @@ def reference(voltages):
             junction.append(abs(body).max())
         if kind == "pfet":
             forward += [(drain - body).max(), (source - body).max()]
+        elif nodes[3] != "0":
+            forward += [(body - drain).max(), (body - source).max(), (body - voltages["out"]).max()]
     mim = max(abs(volts(top) - volts(bottom)).max() for top, bottom in MIMS.values())
     return {"vg_max_v": max(gate), "vj_max_v": max(junction), "vmim_max_v": mim, "nw_forward_v": max(forward),
             "cb_under_v": (-voltages["cb"]).max()}
@@ -473,12 +521,12 @@ def stress_case(swapped):
     return time, voltages, worst
 
 
-def write_stress(folder, time, voltages, drop=(), kit_folder=None):
+def write_stress(folder, time, voltages, drop=(), kit_folder=None, cells=CELLS):
     kit = (kit_folder or folder) / "pdk" / "sky130A" / "libs.tech" / "combined" / "models.spice"
     kit.parent.mkdir(parents=True, exist_ok=True)
     kit.write_text(KIT)
     (folder / "run.sp").write_text(DECK.format(kit=kit))
-    (folder / "cells.spice").write_text(CELLS)
+    (folder / "cells.spice").write_text(cells)
     names = [name for name in NODES if name not in drop]
     header = ["time"] + [f"v({name})" if name == "xdut.x1.g" else name for name in names] + ["vdd", "vsup#branch"]
     write_wrdata(folder / "stress.dat", header, [time] + [voltages[name] for name in names] + [np.full_like(time, 5.0), -time])
@@ -536,10 +584,59 @@ def test_stress_reverse_bias_prints_negative(tmp_path):
     assert figures["nw_forward_v"] == pytest.approx(-0.1)
 
 
-@pytest.mark.parametrize("case", ["missing node", "missing cb", "missing deck", "undefined cell", "missing include"])
+# An NMOS in an isolated p-well at CB, drain on the leaf's inner node
+WELL_CELLS = CELLS.replace("R1 mid 0 1k", "XMI mid g s1 s1 sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58\nR1 mid 0 1k")
+WELL_DEVICES = DEVICES | {"xdut.x1.xmi": ("nfet", ("xdut.x1.mid", "xdut.x1.g", "cb", "cb"))}
+
+
+@pytest.mark.parametrize("case", ["n+ into p-well", "p-well into deep n-well", "p+ into n-well"])
+def test_stress_isolated_well_forward(tmp_path, case):
+    time, voltages, _ = stress_case(False)
+    voltages["nwell"][:] = 4.5
+    voltages["cb"][:] = 0.1
+    voltages["out"][:] = 1.0
+    voltages["xdut.x1.mid"][:] = 0.2
+
+    # Forward-bias one junction at a time
+    if case == "n+ into p-well":
+        voltages["cb"][4] = 0.65
+        expected, label, value = 4, "xdut.x1.xmi (b-d)", 0.45
+    elif case == "p-well into deep n-well":
+        voltages["cb"][3] = 0.6
+        voltages["out"][3] = 0.05
+        voltages["xdut.x1.mid"][3] = 0.6
+        expected, label, value = 3, "xdut.x1.xmi (b-dnw)", 0.55
+    else:
+        voltages["nwell"][6] = 0.62
+        expected, label, value = 6, "xdut.x1.xmp (s-b)", 0.38
+    write_stress(tmp_path, time, voltages, cells=WELL_CELLS)
+    done, figures = run("stress", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["nw_forward_v"] == pytest.approx(reference(voltages, WELL_DEVICES)["nw_forward_v"], abs=1e-6)
+    assert figures["nw_forward_v"] == pytest.approx(value, abs=1e-6)
+    assert f"nw_forward_v {value:.4g} V at {label}, {time[expected] / NS:.3f} ns" in done.stderr
+
+
+def test_stress_grounded_nmos_is_not_a_well(tmp_path):
+    time, voltages, _ = stress_case(False)
+    voltages["nwell"][:] = 4.5
+    voltages["cb"][:] = 0.5
+    voltages["out"][:] = 1.0
+
+    # A drain far below its grounded body is the substrate's, not a well's
+    voltages["cb"][2] = -0.9
+    write_stress(tmp_path, time, voltages)
+    done, figures = run("stress", tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert figures["nw_forward_v"] == pytest.approx(reference(voltages)["nw_forward_v"], abs=1e-6)
+    assert figures["nw_forward_v"] < 0
+    assert figures["cb_under_v"] == pytest.approx(0.9)
+
+
+@pytest.mark.parametrize("case", ["missing node", "missing cb", "missing out", "missing deck", "undefined cell", "missing include"])
 def test_stress_failures(tmp_path, case):
     time, voltages, _ = stress_case(False)
-    write_stress(tmp_path, time, voltages, drop={"missing node": ("xdut.x1.mid",), "missing cb": ("cb",)}.get(case, ()))
+    write_stress(tmp_path, time, voltages, drop={"missing node": ("xdut.x1.mid",), "missing cb": ("cb",), "missing out": ("out",)}.get(case, ()))
     if case == "missing deck":
         (tmp_path / "run.sp").unlink()
     elif case == "undefined cell":
@@ -549,6 +646,6 @@ def test_stress_failures(tmp_path, case):
     done, figures = run("stress", tmp_path)
     assert done.returncode != 0
     assert done.stdout == "" and not figures
-    message = {"missing node": "lacks node xdut.x1.mid", "missing cb": "lacks the column cb", "missing deck": "run.sp is missing",
+    message = {"missing node": "lacks node xdut.x1.mid", "missing cb": "lacks the column cb", "missing out": "lacks the column out", "missing deck": "run.sp is missing",
                "undefined cell": "leaves, which is not defined", "missing include": "other.spice, which is missing"}[case]
     assert message in done.stderr
