@@ -10,22 +10,16 @@ XP2 OUT MID VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.
 XN2 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds against stack coupling
 .ends
 
-* invert, rising late
-* The long device sits in series with its gate tied to a rail, so the input
-* couples into the slow node only through a minimum switch.
-.subckt nov_rise_late IN OUT VDD VSS length=4
-XP1 MID IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-XPR OUT VSS MID VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l={length} ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, sets the rise delay
-XN1 OUT IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, falls early
-XC VSS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the node
-.ends
-
-* invert, falling late
-.subckt nov_fall_late IN OUT VDD VSS length=8
-XP1 OUT IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, rises early
-XN1 OUT IN MID VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-XNR MID VDD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l={length} ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, sets the fall delay
-XC VSS OUT VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the node
+* delay both edges
+* A long MOS channel as the resistor moves its channel charge to the slow
+* node at once (a volt above VDD in simulation), so the resistor is poly.
+.subckt nov_delay IN OUT VDD VSS length=100
+XP1 DRIVE IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XN1 DRIVE IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XR DRIVE SLOW VSS sky130_fd_pr__res_high_po_0p35 l={length} $ about 1.1 kohm per um, sets the delay with XC
+XC VSS SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, holds the node
+XP2 OUT SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XN2 OUT SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 .ends
 
 .subckt nov REQ_S REQ_D REQ_G OUT G1 G2B GPAB SETON SETOFF G3 G4 VDD VSS
@@ -44,30 +38,41 @@ XSON OUT_OK OUT_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 a
 * admit the doubled request only with Cf charged, and hold its end
 * The end of doubled is held back to match the lift's own delay, so the
 * doubled plateau lasts as long as the programmed phase.
-XDP1 DOUBLED_P REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-XDP2 DOUBLED_P OUT_OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum switch
-XDPR DOUBLED_B VSS DOUBLED_P VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, delays the end of doubled
-XDN1 DOUBLED_B REQ_D DOUBLED_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair, starts the lift early
-XDN2 DOUBLED_N1 OUT_OK VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
-XDC VSS DOUBLED_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the node
-XDF DOUBLED_B DOUBLED_SLOW VDD VSS nov_fall_late length=20
-XBDOUBLED DOUBLED_SLOW REQ_D_HOLD VDD VSS nov_buffer
+XDP1 DOUBLED_B REQ_D VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XDP2 DOUBLED_B OUT_OK VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XDN1 DOUBLED_B OUT_OK DOUBLED_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XDN2 DOUBLED_N1 REQ_D VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XDI1 DOUBLED DOUBLED_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XDI2 DOUBLED DOUBLED_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XDD DOUBLED DOUBLED_LATE VDD VSS nov_delay length=190
+XHP1 HOLD_P DOUBLED VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XHP2 HOLD_B DOUBLED_LATE HOLD_P VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XHN1 HOLD_B DOUBLED VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XHN2 HOLD_B DOUBLED_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XHI1 REQ_D_HOLD HOLD_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives five gates
+XHI2 REQ_D_HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ drives five gates
 
 * delay the start of supply
 * MPa turns on as late as the lift comes after I2, so the supply phase keeps
 * its programmed width; its end stays early.
-XSF REQ_S SUPPLY_B VDD VSS nov_fall_late length=20
-XSR SUPPLY_B SUPPLY_SLOW VDD VSS nov_rise_late length=11
-XBSUPPLY SUPPLY_SLOW REQ_S_LATE VDD VSS nov_buffer
+XSD REQ_S SUPPLY_LATE VDD VSS nov_delay length=35
+XLP1 SUPPLY_B REQ_S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XLP2 SUPPLY_B SUPPLY_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XLN1 SUPPLY_B REQ_S SUPPLY_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XLN2 SUPPLY_N1 SUPPLY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XLI1 REQ_S_LATE SUPPLY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XLI2 REQ_S_LATE SUPPLY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 
 * sense the driven gates
 XPSA1 GPAB_STAGE1 GPAB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
-XNSA1 GPAB_STAGE1 GPAB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
+XNSA1 GPAB_STAGE1 GPAB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCNSA1, enables late
+XCNSA1 VSS GPAB_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XPSA2 GPAB_HIGH_SLOW GPAB_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
 XNSA2 GPAB_HIGH_SLOW GPAB_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPSH1 SETON_STAGE1 SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XNSH1 SETON_STAGE1 SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
-XPSH2 SETON_HIGH_SLOW SETON_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
+XPSH2 SETON_HIGH_SLOW SETON_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPSH2, enables late
+XCPSH2 VSS SETON_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNSH2 SETON_HIGH_SLOW SETON_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPSL1 SETON_LOW_SLOW SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
 XCPSL1 VSS SETON_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, with the shorter channel keeps the delay and damps the kick
@@ -90,7 +95,8 @@ XNSG2 G1_STAGE2 G1_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 XPSG3 G1_NOT_HIGH_SLOW G1_STAGE2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XNSG3 G1_NOT_HIGH_SLOW G1_STAGE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
 XCNSG3 VSS G1_NOT_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, with the shorter channel keeps the delay and damps the kick
-XPSF1 SETOFF_LOW_SLOW SETOFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
+XPSF1 SETOFF_LOW_SLOW SETOFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPSF1, enables late
+XCPSF1 VSS SETOFF_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNSF1 SETOFF_LOW_SLOW SETOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 
 * buffer the sensed gates
@@ -114,8 +120,8 @@ XGPAB_N2 GPAB_N1 SETON_HIGH GPAB_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 a
 XNA3 GPAB_N2 G3_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XPAB1 GPAB_B GPAB_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper
 XNAB1 GPAB_B GPAB_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ taper
-XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.15 pF rises in about 1.2 ns at tt, MPa off first
-XNAB2 GPAB GPAB_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ 0.15 pF
+XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MPa off first, holds GPAB against MPa's Miller charge at the lift
+XNAB2 GPAB GPAB_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ MPa turns on over a few ns, so MID's step does not kick GPB above CT
 
 * drive M3
 XPG1 G3_PRE REQ_G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -139,14 +145,18 @@ XCXL VSS READY_LATE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as
 XNXL1 READY_LATE_SLOW READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPXL2 READY_STAGE1 READY_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XNXL2 READY_STAGE1 READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
-XPXL3 RESET_DONE_SLOW READY_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
+XPXL3 RESET_DONE_SLOW READY_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPXL3, enables late
+XCPXL3 VSS RESET_DONE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNXL3 RESET_DONE_SLOW READY_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XSETOFF_P1 SETOFF_P1 READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
 XPF2 SETOFF_PRE READY_LATE SETOFF_P1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
+XCSETOFF_P1 VSS SETOFF_P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the series node while both devices are off
 XNF1 SETOFF_PRE READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNF2 SETOFF_PRE READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XPFB1 SETOFF_B SETOFF_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPFB1 SETOFF_P2 SETOFF_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XPFB3 SETOFF_B G3 SETOFF_P2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
 XNFB1 SETOFF_B SETOFF_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNFB3 SETOFF_B G3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPFB2 SETOFF SETOFF_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.02 pF
 XNFB2 SETOFF SETOFF_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.02 pF
 
