@@ -67,10 +67,12 @@ XLI2 REQ_S_LATE SUPPLY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.
 XPSA1 GPAB_STAGE1 GPAB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XNSA1 GPAB_STAGE1 GPAB VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCNSA1, enables late
 XCNSA1 VSS GPAB_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
-XPSA2 GPAB_HIGH_SLOW GPAB_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
+XPSA2 GPAB_HIGH_SLOW GPAB_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPSA2, enables late
+XCPSA2 VSS GPAB_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNSA2 GPAB_HIGH_SLOW GPAB_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPSH1 SETON_STAGE1 SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
-XNSH1 SETON_STAGE1 SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
+XNSH1 SETON_STAGE1 SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCNSH1, enables late
+XCNSH1 VSS SETON_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XPSH2 SETON_HIGH_SLOW SETON_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPSH2, enables late
 XCPSH2 VSS SETON_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNSH2 SETON_HIGH_SLOW SETON_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
@@ -144,7 +146,8 @@ XPXL1 READY_LATE_SLOW READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad
 XCXL VSS READY_LATE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load, swamps XPXL1's kick from READY_B
 XNXL1 READY_LATE_SLOW READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPXL2 READY_STAGE1 READY_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
-XNXL2 READY_STAGE1 READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
+XNXL2 READY_STAGE1 READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCNXL2, enables late
+XCNXL2 VSS READY_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XPXL3 RESET_DONE_SLOW READY_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPXL3, enables late
 XCPXL3 VSS RESET_DONE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNXL3 RESET_DONE_SLOW READY_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
