@@ -7,7 +7,9 @@ Rddlv vddlv_src vdd_lv 1
 
 * drive the phase pins
 * Pulses start at 3.0 us (reference), 3.3 us (third level), 3.6 us (two
-* level), 3.8 us (doubled alone) and 4.0 us (ground, then supply).
+* level), 3.8 us (doubled alone), 4.0 us (ground, then supply) and 4.15 us
+* (doubled with OUT low, which must leave every gate as in off, with the
+* latch held by SETON and SETOFF together).
 .param te=0.5n h={vdd_lv}
 Vi1 i1_src 0 pwl(0 0 3000n 0 '3000n+te' h 3030n h '3030n+te' 0
 + 3300n 0 '3300n+te' h 3330n h '3330n+te' 0 3360n 0 '3360n+te' h 3390n h '3390n+te' 0
@@ -15,7 +17,8 @@ Vi1 i1_src 0 pwl(0 0 3000n 0 '3000n+te' h 3030n h '3030n+te' 0
 + 4030n 0 '4030n+te' h 4060n h '4060n+te' 0)
 Vi2 i2_src 0 pwl(0 0 3030n 0 '3030n+te' h 3060n h '3060n+te' 0
 + 3330n 0 '3330n+te' h 3360n h '3360n+te' 0
-+ 3800n 0 '3800n+te' h 3830n h '3830n+te' 0)
++ 3800n 0 '3800n+te' h 3830n h '3830n+te' 0
++ 4150n 0 '4150n+te' h 4180n h '4180n+te' 0)
 Vi3 i3_src 0 pwl(0 0 3060n 0 '3060n+te' h 3090n h '3090n+te' 0
 + 3390n 0 '3390n+te' h 3420n h '3420n+te' 0
 + 3630n 0 '3630n+te' h 3660n h '3660n+te' 0
@@ -34,7 +37,9 @@ Xdecode i1 i2 i3 s1 s2 s3 req_s_lv req_d_lv req_g_lv vdd_lv 0 decode
 Xls_s req_s_lv req_s req_sb vdd_lv vdd 0 ls_hv
 Xls_d req_d_lv req_d req_db vdd_lv vdd 0 ls_hv
 Xls_g req_g_lv req_g req_gb vdd_lv vdd 0 ls_hv
-Rout out vdd 1k $ OUT held at VDD, Cf counts as charged
+* hold OUT at VDD, Cf charged, then at ground from 4.1 us
+Bout out_src 0 v = 'time < 4100n ? v(vdd) : 0'
+Rout out_src out 1k
 Xnov req_s req_d req_g out g1 g2b gpab seton setoff g3 g4 vdd 0 nov
 
 * load the gates
@@ -49,7 +54,7 @@ Csetoff setoff 0 0.02p $ estimate: latch reset device
 .control
 set num_threads=1
 save v(i1) v(i3) v(vdd) v(vdd_lv) v(vdd_src) v(vddlv_src) i(vdd) i(vddlv) v(g1) v(g2b) v(gpab) v(seton) v(setoff) v(g3) v(g4) v(req_s) v(req_d) v(req_g)
-tran 20p 4150n 0 0.1n
+tran 20p 4250n 0 0.1n
 
 * take thresholds from the settled supplies
 meas tran vdd_v find v(vdd) at=2900n
@@ -197,6 +202,15 @@ meas tran t_a when v(i3)=$&vh_lv rise=1 td=3055n
 meas tran t_b when v(g2b)=$&vh rise=1 td=3055n
 let latency_g_ns = (t_b - t_a)*1e9
 
+* check that an empty Cf blocks the lift
+meas tran dl_g1 min v(g1) from=4150n to=4200n
+meas tran dl_g2b min v(g2b) from=4150n to=4200n
+meas tran dl_gpab min v(gpab) from=4150n to=4200n
+meas tran dl_seton min v(seton) from=4150n to=4200n
+meas tran dl_setoff min v(setoff) from=4150n to=4200n
+meas tran dl_g3 max v(g3) from=4150n to=4200n
+let blocked_ok = (dl_g1 gt v90) & (dl_g2b gt v90) & (dl_gpab gt v90) & (dl_seton gt v90) & (dl_setoff gt v90) & (dl_g3 lt v10)
+
 * judge the order
 let gaps = vector(17)
 let gaps[0] = gap_gpab_setoff_ns
@@ -231,7 +245,7 @@ meas tran i_lv avg i(vddlv) from=2800n to=2900n
 let idle_vdd_ua = -i_vdd*1e6
 let idle_lv_ua = -i_lv*1e6
 
-print order_ok powerup_ok
+print order_ok powerup_ok blocked_ok
 print gap_gpab_setoff_ns gap_seton_setoff_ns gap_setoff_g1_ns gap_g1_g2b_ns
 print gap_g2b_g1_dg_ns gap_g1_seton_dg_ns gap_seton_g3_dg_ns
 print gap_g2b_g1_ds_ns gap_g1_seton_ds_ns gap_seton_gpab_ds_ns

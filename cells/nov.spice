@@ -55,7 +55,7 @@ XHI2 REQ_D_HOLD HOLD_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as
 * delay the start of supply
 * MPa turns on as late as the lift comes after I2, so the supply phase keeps
 * its programmed width; its end stays early.
-XSD REQ_S SUPPLY_LATE VDD VSS nov_delay length=35
+XSD REQ_S SUPPLY_LATE VDD VSS nov_delay length=20
 XLP1 SUPPLY_B REQ_S VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XLP2 SUPPLY_B SUPPLY_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XLN1 SUPPLY_B REQ_S SUPPLY_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
@@ -114,12 +114,21 @@ XBREADY_LATE READY_LATE_SLOW READY_LATE VDD VSS nov_buffer
 XBRESET_DONE RESET_DONE_SLOW RESET_DONE VDD VSS nov_buffer
 
 * drive MPa
-XPA1 GPAB_PRE REQ_S_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+* MPa waits for the latch's release, so SETOFF never meets a rising CT.
+XRP1 READY_S_B REQ_S_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XRP2 READY_S_B SETOFF_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XRN1 READY_S_B SETOFF_LOW READY_S_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XRN2 READY_S_N1 REQ_S_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+XRI1 SUPPLY_READY READY_S_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
+XRI2 SUPPLY_READY READY_S_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XPA1 GPAB_PRE SUPPLY_READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA2 GPAB_PRE SETON_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA3 GPAB_PRE G3_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XGPAB_N1 GPAB_PRE REQ_S_LATE GPAB_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XGPAB_N1 GPAB_PRE SUPPLY_READY GPAB_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XGPAB_N2 GPAB_N1 SETON_HIGH GPAB_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNA3 GPAB_N2 G3_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XCGPAB_N1 VSS GPAB_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
+XCGPAB_N2 VSS GPAB_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
 XPAB1 GPAB_B GPAB_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper
 XNAB1 GPAB_B GPAB_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ taper
 XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MPa off first, holds GPAB against MPa's Miller charge at the lift
@@ -132,6 +141,8 @@ XPG3 G3_PRE SETON_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 XG3_N1 G3_PRE REQ_G G3_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XG3_N2 G3_N1 GPAB_HIGH G3_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNG3 G3_N2 SETON_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XCG3_N1 VSS G3_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
+XCG3_N2 VSS G3_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
 XPGB1 G3 G3_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.08 pF rises in 1 ns at ss_hot
 XNGB1 G3 G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.08 pF falls fast
 
@@ -156,10 +167,16 @@ XPF2 SETOFF_PRE READY_LATE SETOFF_P1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 
 XCSETOFF_P1 VSS SETOFF_P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the series node while both devices are off
 XNF1 SETOFF_PRE READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNF2 SETOFF_PRE READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XPFB1 SETOFF_P2 SETOFF_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
-XPFB3 SETOFF_B G3 SETOFF_P2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
+* The latch floats while Cf is empty, so both of its nodes are held at VSS
+* from the ground phase and whenever OUT reads low without a supply request.
+XPFB1 SETOFF_B SETOFF_PRE SETOFF_P2 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple, at the output so the slower inputs kick only held nodes
+XPFB5 SETOFF_P2 G3 SETOFF_P1B VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple
+XPFB3 SETOFF_P1B OUT_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple, parallel with XPFB4
+XPFB4 SETOFF_P1B SUPPLY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.5 l=0.5 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ series triple, parallel with XPFB3
 XNFB1 SETOFF_B SETOFF_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNFB3 SETOFF_B G3 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XNFB4 SETOFF_B OUT_LOW SETOFF_N4 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
+XNFB5 SETOFF_N4 SUPPLY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ series pair
 XPFB2 SETOFF SETOFF_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.02 pF
 XNFB2 SETOFF SETOFF_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.02 pF
 
