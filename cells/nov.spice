@@ -17,7 +17,7 @@ XN2 OUT MID VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XP1 DRIVE IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 XN1 DRIVE IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 XR DRIVE SLOW VSS sky130_fd_pr__res_high_po_0p35 l={length} $ about 1.1 kohm per um, sets the delay with XC
-XC VSS SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF, holds the node
+XC VDD SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF to VDD, so SLOW rises with VDD and the delayed requests power up low
 XP2 OUT SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
 XN2 OUT SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 .ends
