@@ -23,20 +23,10 @@ XM2 CB G2B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd
 XMPA MID GPAB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ 70 ohm each, chain under 160 ohm at ss_hot
 XMPB CT GPB MID NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.4 pd=102.9 ps=123.5 $ gate held at CB in supply, at CT in doubled
 
-* charge cancellation on MID
-* MPa's turn-off puts about half its channel charge into Cf, 4 mV over VDD at
-* 5.0 V. The dummy forms its channel on MID as MPa turns off and returns the
-* charge once M1 is off, when MPb has isolated MID from CT. Its gate must not
-* fall in doubled, where MID floats above VDD, hence the NAND with G1.
-XMDP1 GPAC GPAB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ follows GPAB within 0.3 ns
-XMDP2 GPAC G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ matches XMDP1
-XMDN1 GPAC GPAB GPAN VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair, as fast as the pull-ups
-XMDN2 GPAN G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ series pair
-XMPD MID GPAC MID NW sky130_fd_pr__pfet_g5v0d10v5 w=50 l=0.5 nf=5 ad=8.7 as=8.7 pd=61.74 ps=61.74 $ half of MPa, as its channel charge splits between VDD and MID
-
 * well switch
 XMWA NW GPB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to VDD whenever MPb is on
 XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ NW follows OUT closely through the lift and the drop back to VDD
+XMPK MID GW VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds MID at VDD once MPb is off, against MPb's turn-off kick, until CB lifts
 XRNW VDD NW VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 0.5 Mohm charges NW with VDD's ramp before MWa conducts, 10 uA in doubled
 
 * MWb gate: VDD while SETON is high, CB through the doubled phase
@@ -45,5 +35,6 @@ XMGIP SETONB SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.5
 XMGU GW SETONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MWb off while NW sits at VDD
 XMGN GW SETONB GX VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes CB near VSS at the start of doubled
 XMGS GX GPB CB CB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only once the latch holds GPB at CT, so an empty Cf keeps NW at VDD; p-well at CB
+XMGK GX SETON CB CB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds GX at CB while SETON is high, so it cannot float below CB after the fall; p-well at CB
 XMGP GW G2B GX VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ follows CB up through XMGS while M2 is on, so only once the latch has flipped, and opens before CB falls
 .ends
