@@ -208,7 +208,7 @@ rect metal3 48.9 0.5 76.0 10.0
 rect metal3 50.0 -16.2 51.5 1.0
 
 # Lay drain and source tracks below, gate tracks above
-set x2 160.0
+set x2 163.0
 track CB -16.0 50.0 $x2
 track CT -17.6 52.0 $x2 2.0
 via3 52.2 -18.4 53.8 -16.8
@@ -243,15 +243,17 @@ via1 72.2 -7.13 75.8 -6.87
 gate_bar XM2
 gate XM2 G2B
 
-# Draw the chain and well switch in NW
+# Draw the chain, keeper and well switch in NW
 mos XMPA $pmos 86.0 0 10 0.5 10
 mos XMPB $pmos 95.0 0 10 0.5 10
-mos XMWA $pmos 101.5 0 10 0.5 1
-mos XMWB $pmos 106.0 0 10 0.5 4
-ring nwell 80.0 -7.0 110.0 7.0
+mos XMPK $pmos 101.5 0 10 0.5 1
+mos XMWA $pmos 104.5 0 10 0.5 1
+mos XMWB $pmos 109.0 0 10 0.5 4
+ring nwell 80.0 -7.0 113.0 7.0
 tap_strips XMPA 1 0.6 4.4
 tap_strips XMPB 0 0.6 4.4
-rect metal2 81.9 0.5 99.1 4.5
+tap_strips XMPK 0 0.6 4.4
+rect metal2 81.9 0.5 101.3 4.5
 tap_strips XMPA 0 -4.4 -0.6
 bar_to_track 81.9 90.1 -0.5 -21.2 -19.2
 tap_strips XMPB 1 -4.4 -0.6
@@ -260,6 +262,8 @@ gate_bar XMPA
 gate XMPA GPAB
 gate_bar XMPB
 gate XMPB GPB
+sd XMPK 1 VDD
+gate XMPK GW_G
 sd XMWA 0 NW
 sd XMWA 1 VDD
 gate XMWA GPB
@@ -267,13 +271,13 @@ foreach i {0 2 4} { sd XMWB $i CT }
 foreach i {1 3} { sd XMWB $i NW }
 gate_bar XMWB
 gate XMWB GW_G
-tie NW 109.3 -7.0
+tie NW 112.3 -7.0
 
 # Draw the GW logic PMOS
-mos XMGIP $pmos 116.0 0 2 0.5 1
-mos XMGU $pmos 119.0 0 2 0.5 1
-mos XMGP $pmos 122.0 0 4 0.5 1
-ring nwell 114.0 -5.0 124.5 5.0
+mos XMGIP $pmos 119.0 0 2 0.5 1
+mos XMGU $pmos 122.0 0 2 0.5 1
+mos XMGP $pmos 125.0 0 4 0.5 1
+ring nwell 117.0 -5.0 127.5 5.0
 sd XMGIP 0 SETONB
 sd XMGIP 1 VDD
 gate XMGIP SETON
@@ -283,33 +287,37 @@ gate XMGU SETONB_G
 sd XMGP 0 GW
 sd XMGP 1 GX
 gate XMGP G2B
-tie VDD 123.8 -5.0
+tie VDD 126.8 -5.0
 
 # Draw the GW logic NMOS
-mos XMGI $nmos 130.0 0 1 0.5 1
-mos XMGN $nmos 133.0 0 2 0.5 1
-ring psub 127.5 -5.0 135.0 5.0
+mos XMGI $nmos 133.0 0 1 0.5 1
+mos XMGN $nmos 136.0 0 2 0.5 1
+ring psub 130.5 -5.0 138.0 5.0
 sd XMGI 0 SETONB
 sd XMGI 1 VSS
 gate XMGI SETON
 sd XMGN 0 GW
 sd XMGN 1 GX
 gate XMGN SETONB_G
-tie VSS 128.5 -5.0
+tie VSS 131.5 -5.0
 
-# Isolate MGS in a p-well at CB
-ring dnwell 139.0 -6.2 151.0 6.2
-rect pwell 140.5 -4.7 149.5 4.7
-ring psub 141.0 -4.2 149.0 4.2
-mos XMGS $nmos 145.0 0 2 0.5 1
+# Isolate MGK and MGS in a p-well at CB
+ring dnwell 142.0 -6.2 154.0 6.2
+rect pwell 143.5 -4.7 152.5 4.7
+ring psub 144.0 -4.2 152.0 4.2
+mos XMGK $nmos 146.0 0 0.42 1 1
+mos XMGS $nmos 148.5 0 2 0.5 1
+sd XMGK 0 GX
+sd XMGK 1 CB
+gate XMGK SETON
 sd XMGS 0 GX
 sd XMGS 1 CB
 gate XMGS GPB
-tie CT 140.0 -6.23
-tie CB 148.5 -4.2
+tie CT 143.0 -6.23
+tie CB 151.5 -4.2
 
 # Join gate tracks to their nets
-foreach {net gnet x} {GW GW_G 111.5 SETONB SETONB_G 112.5} {
+foreach {net gnet x} {GW GW_G 114.5 SETONB SETONB_G 115.5} {
   set y1 $tracky($net)
   set y2 $tracky($gnet)
   rect metal2 [expr {$x - 0.13}] [expr {$y1 - 0.19}] [expr {$x + 0.13}] [expr {$y2 + 0.19}]
@@ -318,14 +326,14 @@ foreach {net gnet x} {GW GW_G 111.5 SETONB SETONB_G 112.5} {
 }
 
 # Place the NW resistor
-device XRNW sky130_fd_pr__res_xhigh_po_0p35 156.0 0 l 88
-via1 156.0 44.5
-to_track VDD 156.0 44.5
-via1 156.0 -44.5
-to_track NW 156.0 -44.5
-mcon 155.175 -36.0 155.345 -28.0 vert
-via1 155.26 -28.5
-to_track VSS 155.26 -28.5
+device XRNW sky130_fd_pr__res_xhigh_po_0p35 159.0 0 l 88
+via1 159.0 44.5
+to_track VDD 159.0 44.5
+via1 159.0 -44.5
+to_track NW 159.0 -44.5
+mcon 158.175 -36.0 158.345 -28.0 vert
+via1 158.26 -28.5
+to_track VSS 158.26 -28.5
 
 # Label the ports
 foreach net {CT CB VDD VSS G1 G2B GPAB GPB SETON} {
