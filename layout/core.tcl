@@ -49,11 +49,13 @@ proc pin {name layer x1 y1 x2 y2} {
 
 # Place a kit device at x y and record its strips and gate pads
 proc device {name type x y args} {
+  set orient 0
+  if {[dict exists $args rotate]} { set orient [dict get $args rotate]; dict unset args rotate }
   set params [magic::gencell_defaults $type sky130 $args]
   set params [sky130::${type}_check $params]
   set cell [magic::gencell_makecell sky130::$type {*}$params]
   setbox $x $y $x $y
-  getcell $cell child 0 0
+  getcell $cell $orient child 0 0
   identify $name
   return $params
 }
@@ -408,16 +410,16 @@ set k 0
 foreach net {GPBB_G GPB_G CB_G VDD SETON SETOFF} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
 
 # Draw the latch PMOS
-mos XMLP1 $pmos 2.0 0 4 0.5 1
+mos XMLP1 $pmos 2.0 0 6 0.5 1
 mos XMLP2 $pmos 5.0 0 1 1 1
-ring nwell 0.0 -3.5 7.5 3.5
+ring nwell 0.0 -4.5 7.5 4.5
 sd XMLP1 0 GPB
 sd XMLP1 1 CT
 gate XMLP1 GPBB_G
 sd XMLP2 0 GPBB
 sd XMLP2 1 CT
 gate XMLP2 GPB_G
-tie CT 6.8 -3.5
+tie CT 6.8 -4.5
 
 # Isolate the latch NMOS and clamps
 ring dnwell 13.0 -5.2 26.3 5.2
@@ -452,8 +454,8 @@ foreach {net gnet x} {GPB GPB_G 9.0 GPBB GPBB_G 10.0 CB CB_G 11.0} {
 }
 
 # Draw the set and reset
-mos XMC1 $nmos 37.0 0 4 0.5 1
-mos XMS1 $nmos 40.0 0 2 1 1
+mos XMC1 $nmos 37.0 0 8 0.5 1
+mos XMS1 $nmos 40.0 0 6 0.5 1
 mos XMC2 $nmos 43.0 0 4 0.5 1
 mos XMS2 $nmos 46.0 0 4 0.5 1
 sd XMC1 0 GPB
@@ -469,8 +471,24 @@ sd XMS2 0 NS2
 sd XMS2 1 VSS
 gate XMS2 SETOFF
 
+# Run the GPB leak resistor above the gate tracks
+# Eight 44 um segments in series, GPB's end nearest the tracks
+set cx 23.5
+set cy 17.0
+device XRLK sky130_fd_pr__res_xhigh_po_0p35 $cx $cy l 44 nx 8 guard 0 rotate 90
+for {set i 0} {$i < 7} {incr i} {
+  set side [expr {$i % 2 ? -1 : 1}]
+  set y1 [expr {$cy - 3.03 + 0.83 * $i}]
+  set x [expr {$cx + $side * 23.1}]
+  rect metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] [expr {$y1 + 1.08}]
+}
+via1 [expr {$cx - 23.1}] [expr {$cy - 2.905}]
+to_track GPB_G [expr {$cx - 23.1}] [expr {$cy - 2.905}]
+via1 [expr {$cx - 22.3}] [expr {$cy + 2.905}]
+to_track CB_G [expr {$cx - 22.3}] [expr {$cy + 2.905}]
+
 # Ring the latch with a p+ guard
-ring psub -3.0 -14.8 50.0 14.0
+ring psub -3.0 -14.8 50.0 22.0
 tie VSS 48.0 -14.8
 
 # Label the ports
