@@ -1,143 +1,147 @@
-Comparator offset and decision time
+Comparator offset after storage, systematic shift and kickback
+
+* divider ratio the tester assumes
+.param k_nom = 0.075
 
 * supplies
 Vlv lv_source 0 {vdd_lv}
 Rlv lv_source vdd_lv 1
 
-* strobe
-Vclk clk_source 0 PWL(0 0 1n 0 1.5n {vdd_lv})
+* sequencer
+* One test cycle: AZ inside DIV_RST, DIV_RST released 10 ns before OUT
+* rises, the strobe 30 ns into the level.
+Vrst rst_source 0 PWL(0 {vdd_lv} 120n {vdd_lv} 120.5n 0)
+Rrst rst_source div_rst 1k
+Vaz az_source 0 PWL(0 0 10n 0 10.5n {vdd_lv} 100n {vdd_lv} 100.5n 0)
+Raz az_source az 1k
+Ven en_source 0 PWL(0 0 2n 0 2.5n {vdd_lv})
+Ren en_source en 1k
+Vclk clk_source 0 PWL(0 0 160n 0 160.5n {vdd_lv} 180n {vdd_lv} 180.5n 0)
 Rclk clk_source clk 1k
 
-* inputs as floating divider taps
-Vinp inp_source 0 0.3
-Rinp inp_source inp 100k
-Cinp inp 0 1.7p $ estimate, divider tap
-Vinn inn_source 0 0.3
-Rinn inn_source inn 100k
-Cinn inn 0 1.7p $ estimate, replica tap
+* pulser output
+Vlevel level 0 0
+Vshape shape 0 PWL(0 0 130n 0 132n 1)
+Bdrive drive 0 V=v(level)*v(shape)
+Rpulser drive out 150
+Ccmut out 0 2p
+
+* tester reference pin
+Vtester tester 0 0.03
+Rpin tester vref 50
+Cpin vref 0 20p
 
 * device under test
-Xdut inp inn clk en az out vdd_lv 0 cmp
-Ren en 0 1k
-Raz az 0 1k
-Cout out 0 20f $ estimate, wire and sequencer input
+Xdiv out tap vref refs div_rst vdd_lv 0 tdiv
+Xdut tap refs clk en az cmp_out vdd_lv 0 cmp
+Cseq cmp_out 0 20f $ estimate, wire and sequencer input
 
-* decision
-Bdiff diff 0 V=v(xdut.o2)-v(xdut.o1)
-Bmag mag 0 V=abs(v(xdut.o2)-v(xdut.o1))
+* latch decision
+Bdecided decided 0 V=v(vdd_lv) - min(v(xdut.o1), v(xdut.o2))
+Bdiff diff 0 V=v(tap) - v(refs)
 
+.option method=gear
 .control
 set num_threads=1
-save clk diff mag vdd_lv
+save cmp_out decided diff tap refs vdd_lv
+let k_nom = 0.075
+let references = vector(2)
+let references[0] = 0.03
+let references[1] = 0.66
 
 * read the corner
-op
+tran 0.1n 1n
+let half = v(vdd_lv)[0]/2
 setplot const
-let vlv = op1.v(vdd_lv)
-let half = vlv/2
-destroy op1
-let cm_max = -1
-let cm_index = 0
+let half = tran1.half
+destroy tran1
 
-* sweep the common mode
-while cm_index <= 20
-  let cm = 0.05*cm_index
-  let low = -0.03
-  let high = 0.03
+* search each common mode
+let point = 0
+while point < 2
+  let vref = references[point]
+  alter vtester dc = vref
+  let nominal = vref/k_nom
+  let low = nominal - 0.01/k_nom
+  let high = nominal + 0.01/k_nom
 
-  * bisect the flip point
+  * bisect the output level at the flip
   let valid = 1
   let step = 0
-  while step < 14
-    let mid = (low + high)/2
+  while step < 13
+    let level = (low + high)/2
     if step = 0
-      let mid = low
+      let level = low
     end
     if step = 1
-      let mid = high
+      let level = high
     end
-    let vp = cm + mid/2
-    let vn = cm - mid/2
-    alter vinp dc = vp
-    alter vinn dc = vn
-    tran 10p 11n
-    let final = v(diff)[length(v(diff)) - 1]
+    alter vlevel dc = level
+    tran 0.1n 200n
+    let read = mean(time lt 185n)*length(time)
+    let passed = v(cmp_out)[read] gt half
+    let before = mean(time lt 159n)*length(time)
+    let pending = (v(decided) lt half) + (time lt 160n)
+    let moment = vecmin(time + (pending gt 0))
+    let landing = mean(time lt moment)*length(time)
+    let offset = 1000*v(diff)[before]
+    let kick = 1000*(v(diff)[landing] - v(diff)[before])
+    let divider = 1000*(k_nom*level - v(tap)[before] + v(refs)[before] - vref)
     setplot const
-    let final = tran1.final
+    let passed = tran1.passed
+    let offset = tran1.offset
+    let kick = tran1.kick
+    let divider = tran1.divider
     destroy tran1
-    if abs(final) < half
-      let valid = 0
-    end
     if step = 0
-      if final > 0
+      if passed
         let valid = 0
       end
     end
     if step = 1
-      if final < 0
+      if passed = 0
         let valid = 0
       end
     end
     if step > 1
-      if final > 0
-        let high = mid
+      if passed
+        let high = level
       else
-        let low = mid
+        let low = level
       end
     end
     let step = step + 1
   end
-  let vos = 1000*(low + high)/2
-
-  * time both decisions 1 mV off the flip point
-  let slowest = 0
-  let correct = valid
-  foreach side -1 1
-    let mid = (low + high)/2 + $side*0.001
-    let vp = cm + mid/2
-    let vn = cm - mid/2
-    alter vinp dc = vp
-    alter vinn dc = vn
-    tran 10p 11n
-    let final = v(diff)[length(v(diff)) - 1]
-    let strobe = vecmin(time + (v(clk) lt const.half))
-    let decided = vecmin(time + (v(mag) lt const.half))
-    let tdec = decided - strobe
-    setplot const
-    let final = tran1.final
-    let tdec = tran1.tdec
-    destroy tran1
-    if final*$side < half
-      let correct = 0
-    end
-    if tdec > slowest
-      let slowest = tdec
-    end
-  end
-  let tdec_ns = 1e9*slowest
 
   * report this common mode
-  let whole = floor(cm + 0.001)
-  let tenth = floor(10*(cm - whole) + 0.5)
-  set whole = "$&whole"
-  set tenth = "$&tenth"
   if valid
-    if cm_index % 2 = 0
-      echo "vos_mv_cm{$whole}p{$tenth} = $&vos"
-      echo "tdec_ns_cm{$whole}p{$tenth} = $&tdec_ns"
+    let error = 1000*(k_nom*(low + high)/2 - vref)
+    if point = 0
+      echo "vos_mv_cm0p03 = $&offset"
+      echo "divider_mv_cm0p03 = $&divider"
+      echo "error_mv_cm0p03 = $&error"
+      echo "kick_mv_cm0p03 = $&kick"
+    else
+      echo "vos_mv_cm0p66 = $&offset"
+      echo "divider_mv_cm0p66 = $&divider"
+      echo "error_mv_cm0p66 = $&error"
+      echo "kick_mv_cm0p66 = $&kick"
     end
   end
-  if correct
-    if slowest < 5n
-      let cm_max = cm
-    end
-  end
-  let cm_index = cm_index + 1
+  let point = point + 1
 end
 
-if cm_max >= 0
-  echo "cm_max_v = $&cm_max"
-end
+* settle with EN low
+* One strobe sets the SR latch, which the operating point leaves metastable.
+alter vlevel dc = 0
+alter @ven[pwl] = [ 0 0 1u 0 ]
+alter @vaz[pwl] = [ 0 0 1u 0 ]
+alter @vrst[pwl] = [ 0 0 1u 0 ]
+alter @vclk[pwl] = [ 0 0 10n 0 10.5n 1.8 30n 1.8 30.5n 0 ]
+save i(vlv)
+tran 1n 2u
+let idle_na = -1e9*i(vlv)[length(time) - 1]
+echo "idle_na = $&idle_na"
 .endc
 
 .end

@@ -16,8 +16,16 @@ Rlv lv_source vdd_lv 1
 Vvdd vdd_ref 0 {vdd}
 
 * sequencer
-Vrst rst_source 0 PWL(0 {vdd_lv} 5n {vdd_lv} 5.5n 0 155n 0 155.5n {vdd_lv} {period} {vdd_lv}) r=0
+* DIV_RST rises four TCK periods after the level has returned to ground, AZ
+* sits inside it and falls 1.5 periods before it, DIV_RST falls one period
+* before the level rises, and the strobe comes 30 ns into the level (where S1
+* falls). CMP_OUT is read on the next TCK edge. EN stays high throughout.
+Vrst rst_source 0 PWL(0 {vdd_lv} 5n {vdd_lv} 5.5n 0 180n 0 180.5n {vdd_lv} {period} {vdd_lv}) r=0
 Rrst rst_source div_rst 1k
+Vaz az_source 0 PWL(0 0 190n 0 190.5n {vdd_lv} 290n {vdd_lv} 290.5n 0 {period} 0) r=0
+Raz az_source az 1k
+Ven en_source 0 PWL(0 0 1n 0 1.5n {vdd_lv})
+Ren en_source en 1k
 Vclk clk_source 0 PWL(0 0 45n 0 45.5n {vdd_lv} 65n {vdd_lv} 65.5n 0 {period} 0) r=0
 Rclk clk_source clk 1k
 
@@ -55,12 +63,10 @@ Cpin vref 0 20p
 * device under test
 Xdiv out tap vref refs div_rst vdd_lv 0 tdiv
 Xcmp tap refs clk en az cmp_out vdd_lv 0 cmp
-Ren en 0 1k
-Raz az 0 1k
 Cseq cmp_out 0 20f $ estimate, wire and sequencer input
 
 * latch decision
-Bdecided decided 0 V=max(v(xcmp.o1), v(xcmp.o2))
+Bdecided decided 0 V=v(vdd_lv) - min(v(xcmp.o1), v(xcmp.o2))
 
 .option method=gear
 .control
@@ -91,7 +97,7 @@ while screen < 3
     let strobe = start + 45.25n
     let index = mean(time lt strobe)*length(time)
     let levels[step - 1] = v(out)[index]
-    let read = mean(time lt start + 64n)*length(time)
+    let read = mean(time lt start + 55n)*length(time)
     let decisions[step - 1] = v(cmp_out)[read] gt half
 
     * kickback of this strobe

@@ -2,56 +2,89 @@
 
 .subckt cmp INP INN CLK EN AZ OUT VDD_LV VSS
 
+* bias, on only while EN is high
+XMB pbias pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
+XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 uA, same kind as the loads so the load drop tracks
+XMU pbias EN VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds every mirror off while EN is low
+XMV vb pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the latch bias
+XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the latch inputs rest well above threshold
+
+* auto-zero phases
+* The stored offset is taken when AZ falls, so the preamplifier inputs swap
+* only after the storage switches have opened: azd lags AZ by about 0.5 ns.
+XZ1P azb AZ VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the storage switches
+XZ1N azb AZ VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the PMOS
+XZ2P azd azb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, sets the swap delay
+XZ2N azd azb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, sets the swap delay
+XZ3P azdb azd VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ drives the input switches
+XZ3N azdb azd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ half the PMOS
+
+* input switches
+* Every switch on the two inputs changes state while both inputs are still
+* held by the divider resets, so their charge never reaches a floating node.
+XSP g1 azdb INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, least load on TAP
+XSA g1 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ puts both gates on INN during AZ
+XSN g2 VDD_LV INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, matches XSP
+XSD g2 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XSA
+
+* preamplifier
+* The pair's n-well is at VDD_LV, not at the tail, so a side that is cut off
+* does not carry the tail's movement onto its floating input. The body effect
+* also lifts the tail and leaves headroom for the load drop near 0 V inputs.
+XMT tail pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, low saturation voltage for 0.66 V inputs at 1.62 V
+XM1 d1 g1 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small, near weak inversion; its offset is stored
+XM2 d2 g2 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
+XL1 d1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode load, about 30 kohm, 0.3 V drop
+XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XL1
+
+* offset storage
+XC1 c1 d1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, four times the latch gate
+XC2 c2 d2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches XC1
+CP1 d1 VSS 13f $ estimate, XC1 bottom plate to substrate
+CP2 d2 VSS 13f $ estimate, XC2 bottom plate to substrate
+XW1 c1 azb vb VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, its charge is divided by the preamplifier gain
+XW2 c2 azb vb VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XW1
+
 * clock buffer
-XMCP clkb CLK VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ drives tail and four resets in 0.1 ns
-XMCN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ half the PMOS, balanced edges
+XKP clkb CLK VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage
+XKN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
+XKP2 clki clkb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives tail and four precharge gates
+XKN2 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the PMOS
 
-* tail
-XMT tail clkb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ charges the pair's wells fast enough to decide at 0.65 V in
+* StrongARM latch
+* Higher c1 discharges o1 first, so INP above INN leaves o2 low.
+XLT lt clki VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ tail switch
+XI1 x1 c1 lt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 4 um2, 2.4 mV pair sigma before the preamplifier gain
+XI2 x2 c2 lt VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XI1
+XN1 o1 o2 x1 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates, 1 um2 for matching
+XN2 o2 o1 x2 VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XN1
+XP1 o1 o2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ regenerates, 1 um2 for matching
+XP2 o2 o1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XP1
 
-* input pair
-XM1 x1 INP tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ low threshold and own well for inputs near ground; small, as its gate loads the divider
-XM2 x2 INN tail tail sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
-
-* latch
-* With the inputs near ground the tail starts only about 0.8 V up, so the latch
-* PMOS are low-threshold. Their wells are tied to their sources, so the tail's
-* rise does not couple into the outputs.
-XM3 o1 o2 x1 x1 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns on from x near 0.4 V, 4 um2 for matching
-XM4 o2 o1 x2 x2 sky130_fd_pr__pfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM3
-XM5 o1 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ regenerates and holds the losing side low, 4 um2 for matching
-XM6 o2 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ matches XM5
-
-* integrating load
-* A capacitor on each pair drain makes the pair integrate for longer before the
-* latch takes over, so the latch's own mismatch counts less. PMOS to VDD_LV are
-* fully inverted over the drain's whole swing.
-XCX1 VDD_LV x1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ about 0.08 pF, offset about 4 mV sigma at 0.3 V in
-XCX2 VDD_LV x2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches XCX1
-
-* reset to ground
-XR1 x1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ clears the pair's drain in 1 ns
-XR2 x2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XR1
-XR3 o1 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ both outputs low, so the SR latch holds
-XR4 o2 clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XR3
+* precharge
+XR1 o1 clki VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ both outputs high, so the SR latch holds
+XR2 o2 clki VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches XR1
+XR3 x1 clki VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ clears the pair's drain
+XR4 x2 clki VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ matches XR3
 
 * read the outputs
-* Both outputs rise together to about 0.75 V before the latch splits them, so
-* the readers switch near 1.1 V, above that common rise.
-XA1P a1 o1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ strong pull-up sets a high threshold
-XA1N a1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-down
-XA2P a2 o2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ matches XA1P
-XA2N a2 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XA1N
+* Both outputs fall together before the latch splits them, so the readers
+* switch low. They also give o1 and o2 equal loads whatever the SR state,
+* which otherwise favours a repeat of the last decision.
+XA1P a1 o1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak pull-up sets a low threshold
+XA1N a1 o1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ strong pull-down
+XA2P a2 o2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XA1P
+XA2N a2 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XA1N
 
-* SR latch, set by o2
-XS1 q a2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
-XS2 q qb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
-XS3 q a2 s1 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
-XS4 s1 qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
-XS5 qb a1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
-XS6 qb q VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ NAND pull-up
-XS7 qb a1 s2 VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
-XS8 s2 q VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NAND
+* SR latch, set by a2
+XS1 s1 a1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
+XS2 q qb s1 VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
+XS3 q a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
+XS4 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
+XS5 s2 a2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
+XS6 qb q s2 VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
+XS7 qb a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
+XS8 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
 
 * output buffer
 XBP OUT qb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 20 fF of wire and sequencer input
