@@ -36,6 +36,12 @@ Xdiv out tap vref refs div_rst vdd_lv 0 tdiv
 Xdut tap refs clk en az cmp_out vdd_lv 0 cmp
 Cseq cmp_out 0 20f $ estimate, wire and sequencer input
 
+* noise copy on fixed inputs
+Vlvq vdd_quiet 0 {vdd_lv}
+Vcm quiet_inn 0 0.03
+Vquiet quiet_inp quiet_inn 0 ac 1
+Xquiet quiet_inp quiet_inn 0 vdd_quiet 0 quiet_out vdd_quiet 0 cmp
+
 * latch decision
 Bdecided decided 0 V=v(vdd_lv) - min(v(xdut.o1), v(xdut.o2))
 Bdiff diff 0 V=v(tap) - v(refs)
@@ -131,6 +137,25 @@ while point < 2
   let point = point + 1
 end
 
+* estimate the noise
+* The preamplifier's output noise from 1 MHz up is divided by its gain at
+* 1 MHz. AZ every cycle removes what lies lower, and the latch's own noise is
+* left out.
+delete all
+noise v(xquiet.c1, xquiet.c2) vquiet dec 20 1meg 10g
+setplot noise1
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+setplot noise2
+let noise_uv = 1e6*onoise_total/noise1.gain
+echo "noise_uv_cm0p03 = $&noise_uv"
+alter vcm dc = 0.66
+noise v(xquiet.c1, xquiet.c2) vquiet dec 20 1meg 10g
+setplot noise3
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+setplot noise4
+let noise_uv = 1e6*onoise_total/noise3.gain
+echo "noise_uv_cm0p66 = $&noise_uv"
+
 * settle with EN low
 * One strobe sets the SR latch, which the operating point leaves metastable.
 alter vlevel dc = 0
@@ -142,6 +167,7 @@ save i(vlv)
 tran 1n 2u
 let idle_na = -1e9*i(vlv)[length(time) - 1]
 echo "idle_na = $&idle_na"
+
 .endc
 
 .end

@@ -4,7 +4,7 @@
 
 * bias, on only while EN is high
 XMB pbias pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
-XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 uA, same kind as the loads so the load drop tracks
+XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.5 uA at 1.8 V, same kind as the loads so the load drop follows it
 XMU pbias EN VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds every mirror off while EN is low
 XMV vb pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ feeds the latch bias
 XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ long, so the latch inputs rest well above threshold
@@ -31,11 +31,12 @@ XSD g2 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * The pair's n-well is at VDD_LV, not at the tail, so a side that is cut off
 * does not carry the tail's movement onto its floating input. The body effect
 * also lifts the tail and leaves headroom for the load drop near 0 V inputs.
-XMT tail pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 20 uA, low saturation voltage for 0.66 V inputs at 1.62 V
-XM1 d1 g1 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small, near weak inversion; its offset is stored
+* That headroom (0.45 V above a 0 V input at ff_hot) caps the gain at 2 to 4.
+XMT tail pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, low saturation voltage for 0.66 V inputs at 1.62 V
+XM1 d1 g1 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small, near weak inversion; 8 mV pair sigma, stored
 XM2 d2 g2 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
-XL1 d1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode load, about 30 kohm, 0.3 V drop
-XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=6.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XL1
+XL1 d1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode load, 0.17 to 0.33 V drop over the corners
+XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XL1
 
 * offset storage
 XC1 c1 d1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, four times the latch gate
