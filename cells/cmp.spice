@@ -32,9 +32,11 @@ XSD g2 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * does not carry the tail's movement onto its floating input. The body effect
 * also lifts the tail and leaves headroom for the load drop near 0 V inputs.
 * That headroom (0.45 V above a 0 V input at ff_hot) caps the gain at 2 to 4.
+* The pair is kept small because the charge its gates give up between reset and
+* trip lands on TAP and REFS: at W = 16 um it moved the trip by 12 mV at ff_hot.
 XMT tail pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, low saturation voltage for 0.66 V inputs at 1.62 V
-XM1 d1 g1 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ small, near weak inversion; 8 mV pair sigma, stored
-XM2 d2 g2 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ matches XM1
+XM1 d1 g1 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, as its gate charge shifts the trip; 12 mV pair sigma, stored
+XM2 d2 g2 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
 XL1 d1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode load, 0.17 to 0.33 V drop over the corners
 XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XL1
 
@@ -49,8 +51,8 @@ XW2 c2 azb vb VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 * clock buffer
 XKP clkb CLK VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ first stage
 XKN clkb CLK VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ half the PMOS
-XKP2 clki clkb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ drives tail and four precharge gates
-XKN2 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ half the PMOS
+XKP2 clki clkb VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ drives tail and four precharge gates; no wider, as it leaks while CLK is low
+XKN2 clki clkb VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 ad=0.218 as=0.218 pd=2.08 ps=2.08 $ half the PMOS
 
 * StrongARM latch
 * Higher c1 discharges o1 first, so INP above INN leaves o2 low.
@@ -78,12 +80,12 @@ XA2P a2 o2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.122 as=0.122 
 XA2N a2 o2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ matches XA1N
 
 * SR latch, set by a2
-XS1 s1 a1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
-XS2 q qb s1 VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
+XS1 s1 a1 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NOR, narrow for leakage
+XS2 q qb s1 VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NOR, narrow for leakage
 XS3 q a1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
 XS4 q qb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
-XS5 s2 a2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
-XS6 qb q s2 VDD_LV sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ series pair of the NOR
+XS5 s2 a2 VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NOR, narrow for leakage
+XS6 qb q s2 VDD_LV sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair of the NOR, narrow for leakage
 XS7 qb a2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
 XS8 qb q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ NOR pull-down
 

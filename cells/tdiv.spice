@@ -15,7 +15,7 @@ CPT1 OUT VSS 20f $ estimate, XCT1 bottom plate to substrate
 CPT2 TAP VSS 20f $ estimate, XCT2 bottom plate to substrate
 
 * divider reset
-XMT TAP DIV_RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, least injection; TAP never exceeds 0.8 V
+XMT TAP DIV_RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, least injection; low threshold to match XMS
 XMM mid DIV_RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ thick oxide, mid reaches 5.1 V
 
 * replica
@@ -30,7 +30,10 @@ XRB6 REFS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ copy of Cb
 CPR2 REFS VSS 20f $ estimate, XRT2 bottom plate to substrate
 
 * replica sampling
-XMS REFS DIV_RST VREF VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XMT, 10 ns into 1.3 pF at 0.8 V
+* A standard-threshold switch passing 0.66 V from a 1.62 V gate is nearly off
+* at ss_cold and left REFS 4 to 5 mV short of VREF, so both switches are
+* low-threshold.
+XMS REFS DIV_RST VREF VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XMT, about 5 ns into 1.3 pF at 0.66 V, 1.62 V, ss_cold
 XMR rmid DIV_RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ copy of XMM
 
 .ends tdiv
