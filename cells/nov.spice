@@ -191,7 +191,7 @@ XN13 G1_N2 SETOFF_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=
 XN14 G1_PRE G2B_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds M1 off while M2 is on
 XP1B1 G1_B G1_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.2 l=0.5 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ taper
 XN1B1 G1_B G1_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.6 l=0.5 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ taper
-XP1B2 G1 G1_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ M1 turns on over about 2 ns, so CB and CT fall slowly enough for GPB to follow CT
+XP1B2 G1 G1_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ 0.33 pF in 1.5 ns at ss_hot, inside the fall budget
 XN1B2 G1 G1_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ 0.33 pF in 1.5 ns at ss_hot
 
 * drive M2
