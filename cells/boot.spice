@@ -2,18 +2,18 @@
 .subckt boot CT CB G1 G2B GPAB GPB SETON VDD VSS
 
 * flying capacitor
-XCF1 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF2 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF3 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF4 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF5 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF6 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF7 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF8 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF9 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF10 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF11 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
-XCF12 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=27.8 $ 1.67 pF unit, 12 make Cf 20 pF
+XCF1 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF2 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF3 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF4 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF5 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF6 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF7 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF8 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF9 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF10 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF11 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
+XCF12 CT CB sky130_fd_pr__cap_mim_m3_1 w=30 l=26.5 $ 1.59 pF unit; 12 with their edge fringe (73 fF each, extracted) make Cf 20 pF
 
 * bottom plate switches
 XM1 CB G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=200 l=0.5 nf=10 ad=29 as=34.8 pd=202.9 ps=243.5 $ 12 ohm at ss_hot keeps the fall's return drop on CB small

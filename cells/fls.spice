@@ -7,7 +7,7 @@ XMLP2 GPBB GPB CT CT sky130_fd_pr__pfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.5
 XMLN1 GPB GPBB CB CB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ isolated p-well at CB
 XMLN2 GPBB GPB CB CB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds GPBB at CB in doubled
 
-XRLK GPB CB VSS sky130_fd_pr__res_xhigh_po_0p35 l=352 $ 2 Mohm holds GPB near CB while VDD ramps and MPb's gate follows NW, 2.5 uA in doubled
+XRLK GPB CB VSS sky130_fd_pr__res_high_po_0p35 l=352 $ 0.4 Mohm holds GPB near CB while VDD ramps and MPb's gate follows NW, 12 uA in doubled; plain poly, as the xhigh model's voltage terms failed the operating point
 
 * set and reset from VSS
 XMC1 GPB VDD NS1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ cascode takes GPB's swing to 2 VDD

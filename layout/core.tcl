@@ -197,7 +197,7 @@ proc finish {cell} {
 start boot
 
 # Place Cf and join its bottom plates
-device XCF sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 27.8 nx 3 ny 4
+device XCF sky130_fd_pr__cap_mim_m3_1 0 0 w 30 l 26.5 nx 3 ny 4
 rect metal3 -48.99 -58.2 48.99 58.2
 foreach cx {-33.06 0 33.06} { rect metal4 [expr {$cx - 1}] -61.0 [expr {$cx + 1}] 57.5 }
 
@@ -475,7 +475,7 @@ gate XMS2 SETOFF
 # Eight 44 um segments in series, GPB's end nearest the tracks
 set cx 23.5
 set cy 17.0
-device XRLK sky130_fd_pr__res_xhigh_po_0p35 $cx $cy l 44 nx 8 guard 0 rotate 90
+device XRLK sky130_fd_pr__res_high_po_0p35 $cx $cy l 44 nx 8 guard 0 rotate 90
 for {set i 0} {$i < 7} {incr i} {
   set side [expr {$i % 2 ? -1 : 1}]
   set y1 [expr {$cy - 3.03 + 0.83 * $i}]
