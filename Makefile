@@ -4,7 +4,7 @@ PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: pulse test measure-test signoff readme layout
+.PHONY: pulse test measure-test signoff readme layout layout-plot
 
 pulse:
 	signoff sim signoff/pulser.toml pulse --corner tt
@@ -15,6 +15,9 @@ measure-test:
 
 layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/plots/core_layout.png
 
 signoff: layout
 	@status=0; for config in $(CONFIGS); do \

@@ -133,33 +133,46 @@ the item stands in ``signoff/pending``.
      - damages a device (latch-up)
      - A doubled request is served only while OUT, sensed with CB at VSS,
        reads above about VDD/2 (see DR-24); otherwise the pulser stays off.
-     - @DR17@
+     - Stress bench at 5.0 V on every corner: doubled requests after a ground
+       phase and after a 2 ns I1 leave OUT below 0.035 V, a 2 ns gap between
+       I1 and I2 still doubles; drive bench ``blocked_ok``; row
+       well_forward.
    * - DR-18
      - The lift came 7 to 11 ns after I2 but the fall 2.5 to 3.7 ns after I3,
        so the doubled plateau lasted 23 to 25 ns for a programmed 30 ns.
      - breaks the pulse shape
      - The three edge delays are matched in nov.
-     - @DR18@
+     - Pulse bench prints the three delays and ``supply_width_ns`` and
+       ``doubled_width_ns``; rows supply_width and doubled_width (27 to 33 ns)
+       at every corner.
    * - DR-19
      - The comparator's 4 to 6 mV offset sigma put the supply screen at -3.8
        to +4.2 % and the ground screen outside its window at ss_cold.
      - breaks limits
      - A preamplifier with output offset storage, enabled by CMP_EN in test
        only (see DR-23).
-     - @DR19@
+     - Trip bench with DIV_RST, CMP_AZ, CMP_EN and CMP_CLK in the sequencer's
+       order, 20 samples at every corner; rows trip_supply, trip_doubled,
+       trip_ground and their 5.0 V twins. The stored offset (2.3 to 2.5 mV
+       sigma at tt) is still over its 1.5 mV share (see ``signoff/pending``).
    * - DR-20
      - The forward-bias figure scanned p+ into n-well only; the NMOS in the
        isolated p-well at CB were not watched.
      - unmeasured hazard
      - The measurement also scans every NMOS whose body is not ground and the
        isolated p-well (CB) into its deep n-well (CT).
-     - @DR20@
+     - Stress bench ``nw_forward_v`` at 5.0 V on every corner, with pytest
+       cases for the new scans; row well_forward, still open for two cases
+       (see ``signoff/pending``).
    * - DR-21
      - The worst gate figure (5.41 V) was a long-channel delay node in nov
        kicked past VDD by its buffer.
      - margin
      - Such nodes are held firmly.
-     - @DR21@
+     - Stress bench ``vg_max_v`` and the device it names: nov's worst is
+       5.27 V on the schematic (nov's own bench runs), and the figure is set in
+       boot, by the GX hold device's gate to CB (5.44 V, extracted, stress
+       bench at 5.0 V).
    * - DR-22
      - Idle current was measured only in a held ground phase.
      - gap in a row
@@ -173,7 +186,9 @@ the item stands in ``signoff/pending``.
      - breaks limits
      - A small pair with output offset storage during CMP_AZ, both inputs on
        REFS; TAP reconnected while its reset is still on.
-     - @DR23@
+     - Comparator bench prints the stored offset at 0.03 and 0.66 V common
+       mode, the systematic shift, kickback, a noise estimate and the current
+       with EN low; trip rows at every corner with 20 samples.
    * - DR-24
      - A flag set by the supply request is fooled by a 2 ns I1, so CB lifts
        under an empty Cf and the isolated p-well forward-biases into its deep
@@ -181,13 +196,16 @@ the item stands in ``signoff/pending``.
      - breaks limits (latch-up risk)
      - No flag: nov senses OUT through an NMOS with its gate at VDD and lets
        the lift happen only while OUT reads above about VDD/2.
-     - @DR24@
+     - Same runs as DR-17; the forward-bias scan includes CB into CT
+       (``b-dnw``).
    * - DR-25
      - DIV_RST rising on the edge where S2 falls resets TAP during the doubled
        decision and puts about 5.3 V across the upper Ct unit.
      - damages a device, breaks a limit in test
      - DIV_RST rises only after S3 has been high for four periods.
-     - @DR25@
+     - The trip bench and the stress bench's test-mode pulse raise DIV_RST
+       only after S3 has been high for four periods; row mim_stress. The
+       sequencer's own assertion is pending with the sequencer.
    * - DR-26
      - The fall budget left out the SETON and M3 steps and Ctop.
      - margin
@@ -200,7 +218,8 @@ the item stands in ``signoff/pending``.
      - breaks a limit
      - A 0.5 Mohm poly resistor (res_xhigh_po, 0.35 by 88 um) from VDD to NW;
        VDD ramps in 10 us or more.
-     - @DR27@
+     - Stress bench ramps VDD in 10 us; the ramp case no longer sets
+       ``nw_forward_v`` (row well_forward).
    * - R2-1
      - Ground phase: with OUT, CT and CB at 0 the latch is unpowered and
        GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD

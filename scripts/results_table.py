@@ -39,8 +39,27 @@ def worst(spec, values):
     return max(values, key=lambda value: abs(value - middle))
 
 
+def drawn_benches(config_path):
+    """Name the benches that simulate the drawn cells, and the cells."""
+    data = tomllib.loads(Path(config_path).read_text())
+    drawn = sorted(cell["name"] for cell in data.get("cell", []) if cell.get("layout"))
+    benches = set()
+    for bench in data.get("bench", []):
+        deck = bench.get("deck")
+        if not deck:
+            continue
+        text = Path(deck).read_text()
+        for line in text.splitlines():
+            if line.lower().startswith(".include $root/"):
+                text += Path(line.split("/", 1)[1]).read_text()
+        if "pulser.spice" in text:
+            benches.add(bench["name"])
+    return benches, drawn
+
+
 def main(values_path, readme_path="README.md"):
     specs = load_rows(["signoff/pulser.limits.toml", "signoff/pulser.toml"])
+    benches, drawn = drawn_benches("signoff/pulser.toml")
     measured = {}
     with open(values_path, newline="") as handle:
         for record in csv.DictReader(handle):
@@ -62,6 +81,8 @@ def main(values_path, readme_path="README.md"):
         where = next(where for v, where in entry["values"] if v == value)
         unit = spec.get("unit", "")
         source = ", ".join(sorted(entry["netlist"]))
+        if drawn and spec["figure"].split(".")[0] in benches:
+            source = f"{', '.join(drawn)} extracted, rest {source}"
         met = all(spec.get("min", value) <= value <= spec.get("max", value) for value, _ in entry["values"])
         lines.append(f"| {about} | {limit_text(spec)} {unit} | {value:.4g} {unit} | {'yes' if met else 'no'} | {where} | {source} | signoff run signoff/pulser.toml |")
     lines += ["", END]

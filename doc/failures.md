@@ -77,23 +77,25 @@ working comparator:
   capacitor on each drain makes the pair integrate first (about 6 mV sigma at a
   0.3 V input).
 
-## Comparator offset against the supply screen (open)
+## Comparator offset against the supply screen (first design)
 
 Trip bench, every corner, 20 mismatch samples: the supply screen's trip error
 spans -3.8 to +4.2 %, against +-3 %, and the ground screen misses at ss_cold.
 The comparator alone (10 mismatch draws) has about 4 mV sigma at a 0.3 V input
 and 6 mV at 0.05 V. A 40 um2 input pair cut it to 1.6 mV only at 0.65 V, a
 larger NMOS latch changed it little, and larger latch PMOS stopped the latch
-regenerating within the strobe. The rows stay open; offset storage during
-DIV_RST, or a preamplifier, is the next step.
+regenerating within the strobe. The comparator was redesigned with a
+preamplifier and output offset storage (see "Comparator, second design").
 
-## Cf over the MIM range from MPa's turn-off (fixed on the third attempt)
+## Cf over the MIM range (open after three attempts)
 
-Stress bench, 5.0 V: Cf reached 5.0016 to 5.0041 V over the corners, against
-the MIM's 5.0 V range. The excess is MPa's channel charge, which splits
-between VDD and MID as GPAB rises and reaches Cf through MPb. It is largest
-after the two-level pulse (supply then ground), where Cf ends T1 closest to
-VDD.
+Stress bench, 5.0 V: Cf ends 2 to 4 mV over the MIM's 5.0 V range after the
+supply phase, because MPa's channel charge splits between VDD and MID as
+GPAB rises and reaches Cf through MPb. Once the latch set firmly after a
+doubled phase (see below), the third-level pulse gave the worst case, 5.024
+to 5.028 V: the motional arm, rung up by the doubled phase, drives current
+back through the charging chain, so Cf sits about 12 mV above VDD before
+MPa's turn-off adds its share.
 
 1. A weaker GPAB pull-up (3 um to 1.2 um) brought the tt figure to 5.0017 V,
    but GPAB was then held too weakly through the lift and MPa's gate reached
@@ -101,28 +103,25 @@ VDD.
 2. A 10 to 30 um dummy PMOS on MID, its gate driven by an inverter of GPAB,
    took the charge back, but its gate then sat at VSS through the doubled
    phase while its well (NW) followed OUT to 9.4 V. Reverted.
-3. The dummy (50 um, half of MPa, in NW with source and drain on MID) is
-   driven by a NAND of GPAB and G1. Its channel forms as MPa turns off and
-   gives the charge back once M1 is off, when MPb has already cut MID from
-   CT, and its gate stays at VDD through the doubled phase. With a 2 um NAND
-   the gate lagged GPAB by 0.7 ns and let the first part of the kick through.
-   With 6 um devices the stress bench at 5.0 V gives 4.9988 V at tt, 4.9987
-   ss_cold, 4.9973 ss_hot and 4.9986 ff_hot (schematic). The dummy's gate sees
-   at most 5.18 V to MID (as G1 falls, with MID lifted by MPb's turn-off) and
-   5.32 V to its well (ss_cold, as G1 rises while NW is still above VDD), both
-   under the 5.5 V limit; the energy at tt rises by 5 pJ.
+3. The dummy (50 um, half of MPa) driven by a NAND of GPAB and G1 kept its
+   gate at VDD through the doubled phase and brought the schematic to 4.997
+   to 4.999 V at every corner. It gives the charge back when M1 turns off,
+   with MID already cut from CT, and that lifted MID 0.97 V above NW before
+   the lift (stress bench, tt, test-mode pulse). Reverted, with its layout.
 
-## Reversed Cf after a doubled phase without supply (open)
+The row stays open in `signoff/pending`. Charging Cf through a path whose
+turn-off charge goes to VDD, or a lower chain resistance against the arm's
+return current, are the next steps.
+
+## Reversed Cf after a doubled phase without supply (fixed)
 
 Stress bench, 5.0 V, every corner: a doubled phase without a supply phase first
-leaves Cf reversed by about 0.6 V (CT below CB), so the floating latch has no
-supply and GPB and GPBB sit between CT and CB. When M1 then pulls CB down, CT
-falls faster than GPB, and GPB's p+ drain in the latch's n-well (at CT)
-forward-biases by 1.09 to 1.19 V. A second, smaller case is the supply ramp,
-where NW follows VDD through MPa's and MWa's source junctions (0.61 V) until
-MWa turns on. Both stay open in `signoff/pending`. The reversal itself needs a
-change to the phase table (no lift without a charged Cf), which the plan does
-not have.
+left Cf reversed by about 0.6 V, and on the next fall GPB's p+ drain in the
+latch's n-well (at CT) forward-biased by 1.09 to 1.19 V. nov now senses OUT
+through an NMOS with its gate at VDD and allows the lift only while OUT reads
+above about VDD/2, so such a request leaves the pulser off. The stress bench's
+doubled requests after a ground phase and after a 2 ns I1 keep OUT below
+0.035 V, and a 2 ns off gap between I1 and I2 still doubles.
 
 ## Cascode source coupled to GPBB in the drawn latch
 
@@ -133,4 +132,111 @@ so the lift of GPBB with CB carried it to 6.57 V. In the schematic it stayed
 near 4 V. NS1 and NS2 now run on short tracks beside VSS (0.13 fF to GPBB),
 and the figure fell to 5.50 V, now set by the reset cascode as GPBB is
 clamped a threshold below CB in the ground phase.
+
+## Delays made from long channels
+
+A long MOS channel used as a delay resistor, its gate tied to a rail, moved its
+channel charge onto the slow node at once and put it about 0.8 V past VDD
+(5.84 V gate figure). A current-starved stage with its switch at the rail left
+an inner node floating, kicked 0.5 V above VDD. Both were replaced by poly
+resistors into MOS loads. Delay loads tied to VSS let the held doubled request
+power up high and keep SETON low during the ramp; they are now tied to VDD.
+
+## Latch high side stranded when CT collapses to CB
+
+With Cf empty in ground and off, CT sits at CB and the latch has no supply.
+GPBB was left a threshold above CT (0.83 V into the n-well on the two-level
+fall). SETOFF is now held in ground, and in off while OUT reads low, so both
+latch nodes sit at CB. MPa waits for SETOFF to drop, and GPAB falls softly
+(a 1 ns fall kicked GPB 0.69 V above CT at ground to supply).
+
+## Latch not set after a doubled phase
+
+Stress bench, third-level pulse: with SETON high after the doubled phase, CT
+at VDD and GPBB at CB, the current-limited set device (2 um by 1 um) could
+pull GPB only to 3.4 V against the latch PMOS, so MPb stayed half on and OUT
+sat near 0.96 VDD. No row watched the third level. The set device is now
+6 um by 0.5 um behind an 8 um cascode, and GPB reaches CB.
+
+## Forward bias found once every junction was watched
+
+With n+ into the isolated p-well and CB into its deep n-well added to the
+scan, and the stress bench ramping VDD in 10 us, the figure stood at 0.41 to
+0.58 V. The cases, with their fixes:
+
+- During the ramp NW follows VDD through its resistor, and MPb's gate-to-bulk
+  capacitance carried GPB to about two thirds of NW with CT still at 0
+  (0.50 to 0.57 V). A 2 Mohm poly resistor from GPB to CB holds it.
+- MPb's turn-off kicked MID 0.34 V above NW just before the lift. A 10 um
+  PMOS gated by GW now holds MID at VDD from the latch's flip until CB lifts.
+- GX floated 0.28 to 0.32 V below CB after each fall. A small NMOS gated by
+  SETON now holds it at CB.
+- Inner nodes of the decoder's PMOS stacks were kicked up to 0.44 V above
+  VDD_LV. The decoder is now built from inverters and NANDs only.
+- The first comparator's latch PMOS drain went 0.39 to 0.41 V above its well
+  at the strobe; the preamplified comparator has no such case.
+
+Two cases remain (see `signoff/pending`). On every fall GPB lags CT while M1
+drops CB and CT by VDD in about 0.5 ns (0.38 to 0.39 V, extracted). A slower
+M1 turn-on cut it to 0.29 V on the schematic but stretched the extracted fall
+at ss_hot to 12.15 ns against 12 ns, so it was reverted; a wider latch PMOS
+(4 to 6 um) helped only a little. After a doubled phase NW stays with CT,
+which holds Cf's drooped voltage, until SETON returns NW to VDD, so VDD
+forward-biases into NW by the droop (0.29 to 0.37 V, extracted).
+
+## Comparator, second design
+
+- SR NANDs on the StrongARM outputs loaded them unequally by the latch's
+  state and favoured repeating the last decision by about 3 mV. Matched
+  reader inverters now drive a NOR latch.
+- A standard-threshold NMOS passing 0.66 V from a 1.62 V gate left REFS 4 to
+  5 mV short of VREF at ss_cold (trip_doubled_hv at -4.8 %). The divider's
+  sampling switch and its copy are now low-threshold.
+- At 16 um the preamplifier pair's gate charge moved the trip by about 12 mV
+  at ff_hot and 0.66 V; 8 um halves it.
+- A load drop that grows with VDD_LV pushed the pair into triode at ff_hot
+  with 0 V inputs (gain 0.8); shorter loads give a gain of 2 to 3.5, short
+  of the plan's 10.
+- The stored offset is 2.3 to 2.5 mV sigma at tt (comparator bench, 20
+  samples) against 1.5 mV, while an earlier version of the same design gave
+  0.7 to 0.9 mV. The cause is not found yet.
+- ngspice's `.noise` fails after `save` in a control block; the bench deletes
+  all vectors first and runs it after the transients.
+
+## Layout
+
+- A single MOS finger with one row of gate contacts is drawn with its
+  diffusion 0.155 um off the origin, and the generator drew broken contacts
+  unless its check procedure ran first. The script always runs it.
+- A lone p+ guard ring failed hvi.1 until its diffusion was widened to
+  0.6 um; n+ rings in an n-well must not be widened (diff/tap.19).
+- Metal1 0.05 um from a gate pad, and a tie via 0.1 um from a ring's metal,
+  failed met1.2; the pad was dropped and the tie moved.
+
+## Comparator latch stuck between states after power-up
+
+Idle bench, off state after power-up: 94.7 uA at ff_hot and 41 uA at tt,
+70 C, all of it from VDD_LV into the comparator. No strobe had come since
+power-up, and the two NOR halves of the output latch sat balanced, both
+conducting, with the output buffer between rails. At 27 C the latch fell to
+one side within the bench's time, so the row passed at tt. An NMOS gated by
+EN's inverse now clears the latch while EN is low, which also gives CMP_OUT
+low in imaging; the off state now draws 0.33 uA at ff_hot.
+
+## Operating point of the high-sheet poly resistor
+
+Pulse bench, ss_cold, 40 mismatch samples: 12 runs stopped with "out of
+range for ^" in the resistor body of the GPB leak resistor, drawn in eight
+segments of res_xhigh_po. That model's body resistance depends on its own
+voltage and on the substrate through powers and tanh, and Newton's first
+steps at the operating point gave it a node at 1e157 V in some samples (the
+same deck rerun alone passed). The leak resistor is now res_high_po, a
+plain sheet model, at 0.4 Mohm; 16 samples at ss_cold ran clean.
+
+## Cf's edge fringe in the extracted core
+
+With boot extracted, energy at tt rose to 0.605 nJ against 0.6 nJ. Magic
+extracts 73 fF of plate-edge fringe per MIM unit, which the area-only MIM
+model leaves out, so Cf was 4.7 % over 20 pF. The units are now 26.5 um
+instead of 27.8 um long, which puts Cf back near 20 pF (19.1 pF of area and about 0.9 pF of fringe), and the energy at tt is 0.586 nJ (pulse bench, extracted core).
 
