@@ -68,6 +68,24 @@ first.
 | ff_passives_high | 1 | 1 | 1.8929 | 8.66 | 29.21 | 31.99 | 0 |
 | ss_passives_low | 1 | 1 | 1.8652 | 9.97 | 30.53 | 28.54 | 0 |
 
+## Test channel (tdiv, cmp)
+
+The trip bench runs the divider and the comparator with the sequencer's order
+of DIV_RST, CMP_AZ, CMP_EN and CMP_CLK, nominal devices (no mismatch). The
+search steps by 0.5 % of the setting near it, so the errors are quantised to
+about 0.5 %. The comparator's own bench (`cmp_tb`) takes no VDD and was not
+run at these corners.
+
+| Crossing | Supply screen error (%) | Doubled screen error (%) | Ground trip (x VDD) | Kickback (mV) |
+|---|---|---|---|---|
+| tt | -0.57 | -0.57 | 0.097 | -0.009 |
+| ss_cold_5v0 | -0.57 | -0.57 | 0.097 | -0.011 |
+| ff_hot_4v0 | -0.07 | -0.07 | 0.102 | -0.010 |
+| sf | -0.57 | -0.57 | 0.097 | -0.009 |
+| fs | -0.07 | -0.07 | 0.102 | -0.009 |
+| ff_passives_high | -0.57 | -0.07 | 0.097 | -0.011 |
+| ss_passives_low | -0.07 | -0.07 | 0.102 | -0.010 |
+
 Every crossing passed on these benches. The doubled phase lasts up to 31.99 ns
 at ff_passives_high and 28.54 ns at ss_passives_low, inside the 27 to 33 ns
 rows but wider spread than at the sign-off corners.
