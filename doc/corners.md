@@ -5,7 +5,7 @@ process and temperature (slow with 4.0 V and 1.62 V, fast with 5.0 V and 1.98 V)
 Legal crossings that no corner holds were run once, outside CI, with each
 block's shortest bench. The corners are in `benches/crossings.toml` and
 `scripts/crossings.sh BENCH...` runs them; every figure below comes from the
-schematic, with no mismatch.
+schematic (the drawn core is not used here), with no mismatch.
 
 | Crossing | Process | VDD | VDD_LV | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -26,13 +26,13 @@ schematic, with no mismatch.
 
 | Crossing | order_ok | powerup_ok | blocked_ok | Drive-path energy of one reference pulse (pJ) |
 |---|---|---|---|---|
-| tt | 1 | 1 | 1 | 34.2 |
-| ss_cold_5v0 | 1 | 1 | 1 | 43.1 |
-| ff_hot_4v0 | 1 | 1 | 1 | 27.0 |
-| sf | 1 | 1 | 1 | 34.3 |
-| fs | 1 | 1 | 1 | 34.3 |
-| ff_passives_high | 1 | 1 | 1 | 48.0 |
-| ss_passives_low | 1 | 1 | 1 | 25.0 |
+| tt | 1 | 1 | 1 | 34.4 |
+| ss_cold_5v0 | 1 | 1 | 1 | 43.4 |
+| ff_hot_4v0 | 1 | 1 | 1 | 27.1 |
+| sf | 1 | 1 | 1 | 34.5 |
+| fs | 1 | 1 | 1 | 34.4 |
+| ff_passives_high | 1 | 1 | 1 | 48.2 |
+| ss_passives_low | 1 | 1 | 1 | 25.1 |
 
 The gap from GPAB off to the SETOFF pulse stayed between 1.11 and 1.61 ns over
 all crossings.
@@ -44,13 +44,13 @@ with the bench CMUT on OUT.
 
 | Crossing | OUT after T1 (V) | Doubled peak (V) | Peak over T1 level | CB below VSS on the fall (V) | GPB at the end of T2 (V) | OUT at the end of T2 (V) |
 |---|---|---|---|---|---|---|
-| tt | 4.491 | 8.481 | 1.888 | 0.152 | 8.370 | 8.371 |
-| ss_cold_5v0 | 4.991 | 9.480 | 1.900 | 0.166 | 9.368 | 9.369 |
-| ff_hot_4v0 | 3.991 | 7.484 | 1.875 | 0.141 | 7.374 | 7.376 |
-| sf | 4.491 | 8.480 | 1.888 | 0.155 | 8.368 | 8.370 |
-| fs | 4.491 | 8.482 | 1.889 | 0.150 | 8.371 | 8.372 |
-| ff_passives_high | 4.989 | 9.478 | 1.900 | 0.185 | 9.365 | 9.367 |
-| ss_passives_low | 3.990 | 7.479 | 1.875 | 0.136 | 7.370 | 7.372 |
+| tt | 4.491 | 8.456 | 1.883 | 0.152 | 8.322 | 8.333 |
+| ss_cold_5v0 | 4.991 | 9.455 | 1.895 | 0.165 | 9.321 | 9.332 |
+| ff_hot_4v0 | 3.991 | 7.459 | 1.869 | 0.140 | 7.325 | 7.338 |
+| sf | 4.491 | 8.455 | 1.883 | 0.154 | 8.320 | 8.332 |
+| fs | 4.491 | 8.458 | 1.883 | 0.149 | 8.324 | 8.334 |
+| ff_passives_high | 4.990 | 9.453 | 1.895 | 0.183 | 9.321 | 9.331 |
+| ss_passives_low | 3.990 | 7.454 | 1.868 | 0.135 | 7.318 | 7.333 |
 
 ## Whole pulser with VDD_LV first
 
@@ -60,13 +60,13 @@ first.
 
 | Crossing | function_ok | first_ok | Doubled peak (x VDD) | Fall (ns) | Supply width (ns) | Doubled width (ns) | hs_upsets |
 |---|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 1.8818 | 8.28 | 29.64 | 30.75 | 0 |
-| ss_cold_5v0 | 1 | 1 | 1.8934 | 8.19 | 29.44 | 31.58 | 0 |
-| ff_hot_4v0 | 1 | 1 | 1.8676 | 8.80 | 30.22 | 29.82 | 0 |
-| sf | 1 | 1 | 1.8816 | 8.19 | 29.54 | 30.35 | 0 |
-| fs | 1 | 1 | 1.8821 | 8.42 | 29.80 | 31.24 | 0 |
-| ff_passives_high | 1 | 1 | 1.8929 | 8.66 | 29.21 | 31.99 | 0 |
-| ss_passives_low | 1 | 1 | 1.8652 | 9.97 | 30.53 | 28.54 | 0 |
+| tt | 1 | 1 | 1.8757 | 7.51 | 29.86 | 30.41 | 0 |
+| ss_cold_5v0 | 1 | 1 | 1.8880 | 7.46 | 29.65 | 31.30 | 0 |
+| ff_hot_4v0 | 1 | 1 | 1.8608 | 7.94 | 30.43 | 29.47 | 0 |
+| sf | 1 | 1 | 1.8755 | 7.39 | 29.75 | 29.94 | 0 |
+| fs | 1 | 1 | 1.8761 | 7.66 | 30.24 | 30.93 | 0 |
+| ff_passives_high | 1 | 1 | 1.8876 | 7.84 | 29.42 | 31.72 | 0 |
+| ss_passives_low | 1 | 1 | 1.8581 | 9.04 | 30.80 | 28.11 | 0 |
 
 ## Test channel (tdiv, cmp)
 
@@ -86,6 +86,6 @@ run at these corners.
 | ff_passives_high | -0.57 | -0.07 | 0.097 | -0.011 |
 | ss_passives_low | -0.07 | -0.07 | 0.102 | -0.010 |
 
-Every crossing passed on these benches. The doubled phase lasts up to 31.99 ns
-at ff_passives_high and 28.54 ns at ss_passives_low, inside the 27 to 33 ns
+Every crossing passed on these benches. The doubled phase lasts up to 31.72 ns
+at ff_passives_high and 28.11 ns at ss_passives_low, inside the 27 to 33 ns
 rows but wider spread than at the sign-off corners.
