@@ -52,22 +52,22 @@ worst value over the row's corners and mismatch samples is shown.
 
 | Figure | Limit | Value | Met | Where | From | Run |
 |---|---|---|---|---|---|---|
-| three reference pulses give supply, doubled and ground levels (1 = all right) | >= 1  | 1  | yes | tt | schematic | signoff run signoff/pulser.toml |
-| three reference pulses give supply, doubled and ground levels at every corner | >= 1  | 1  | yes | tt | schematic | signoff run signoff/pulser.toml |
-| first pulse after the supplies ramp up from zero: floating shifter and well start right | >= 1  | 1  | yes | tt | schematic | signoff run signoff/pulser.toml |
-| doubled peak over VDD on the reference shape, least of three pulses | >= 1.8 x VDD | 1.863 x VDD | yes | ff_hot | schematic | signoff run signoff/pulser.toml |
-| largest gate-to-any-terminal voltage of any device through three pulses at 5.0 V | <= 5.5 V | 5.411 V | yes | ss_hot vdd=5.0 | schematic | signoff run signoff/pulser.toml |
-| largest drain-source, junction or well voltage of any device through three pulses at 5.0 V | <= 10.5 V | 9.47 V | yes | ss_cold vdd=5.0 | schematic | signoff run signoff/pulser.toml |
-| doubling step, 10 to 90 %, slowest of three pulses | <= 8 ns | 1.62 ns | yes | ss_hot | schematic | signoff run signoff/pulser.toml |
-| stretch: doubling step, 10 to 90 % | <= 5 (stretch) ns | 1.62 ns | yes | ss_hot | schematic | signoff run signoff/pulser.toml |
-| fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 10.65 ns | yes | ss_hot | schematic | signoff run signoff/pulser.toml |
-| every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.886 x VDD | yes | ss_cold sample 3 | schematic | signoff run signoff/pulser.toml |
-| wrong states of the floating shifter's outputs over three pulses | <= 0  | 0  | yes | ss_cold sample 1 | schematic | signoff run signoff/pulser.toml |
-| output-referred trip point of the supply-level screen against its setting | >= -3 and <= 3 % | 4.165 % | no | tt sample 13 | schematic | signoff run signoff/pulser.toml |
-| output-referred trip point of the doubled-level screen against its setting | >= -3 and <= 3 % | 2.172 % | yes | tt sample 5 | schematic | signoff run signoff/pulser.toml |
-| output-referred trip point of the ground screen, set at 0.1 x VDD | >= 0.05 and <= 0.15 x VDD | 0.02995 x VDD | no | ss_cold sample 4 | schematic | signoff run signoff/pulser.toml |
-| energy from both supplies per reference pulse | <= 0.6 nJ | 0.5555 nJ | yes | tt | schematic | signoff run signoff/pulser.toml |
-| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.1345 uA | yes | ff_hot temp=70 | schematic | signoff run signoff/pulser.toml |
+| three reference pulses give supply, doubled and ground levels (1 = all right) | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| three reference pulses give supply, doubled and ground levels at every corner | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| first pulse after the supplies ramp up from zero: floating shifter and well start right | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubled peak over VDD on the reference shape, least of three pulses | >= 1.8 x VDD | 1.852 x VDD | yes | ff_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest gate-to-any-terminal voltage of any device through three pulses at 5.0 V | <= 5.5 V | 5.444 V | yes | ss_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest drain-source, junction or well voltage of any device through three pulses at 5.0 V | <= 10.5 V | 9.41 V | yes | ss_cold vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubling step, 10 to 90 %, slowest of three pulses | <= 8 ns | 1.708 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: doubling step, 10 to 90 % | <= 5 (stretch) ns | 1.708 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 11.11 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.877 x VDD | yes | ss_cold sample 37 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| wrong states of the floating shifter's outputs over three pulses | <= 0  | 0  | yes | ss_cold sample 1 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| output-referred trip point of the supply-level screen against its setting | >= -3 and <= 3 % | -3.808 % | no | ss_cold sample 9 | schematic | signoff run signoff/pulser.toml |
+| output-referred trip point of the doubled-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 6 | schematic | signoff run signoff/pulser.toml |
+| output-referred trip point of the ground screen, set at 0.1 x VDD | >= 0.05 and <= 0.15 x VDD | 0.0922 x VDD | yes | tt sample 3 | schematic | signoff run signoff/pulser.toml |
+| energy from both supplies per reference pulse | <= 0.6 nJ | 0.5857 nJ | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.335 uA | yes | ff_hot temp=70 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | model's doubled peak against the transistors' at the same corner | >= -2 and <= 2 | not measured | no | | | |
 | failed checks of the self-checking bench against the sequencer's model | <= 0 | not measured | no | | | |
 | unknown output values after reset in Icarus | <= 0 | not measured | no | | | |
@@ -76,17 +76,19 @@ worst value over the row's corners and mismatch samples is shown.
 | worst hold slack at the slow corner, 5 % derate | >= 0 | not measured | no | | | |
 | worst setup slack at the fast corner, 100 MHz, 5 % derate | >= 0 | not measured | no | | | |
 | worst hold slack at the fast corner, 5 % derate | >= 0 | not measured | no | | | |
-| largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.004 V | no | ff_hot vdd=5.0 | schematic | signoff run signoff/pulser.toml |
-| largest forward bias of a p+ source or drain into its n-well at 5.0 V | <= 0.3 V | 1.194 V | no | ss_cold vdd=5.0 | schematic | signoff run signoff/pulser.toml |
-| CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1802 V | yes | ff_hot vdd=5.0 | schematic | signoff run signoff/pulser.toml |
-| supply-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | 3.169 % | no | ss_cold vdd=5.0 sample 13 | schematic | signoff run signoff/pulser.toml |
-| doubled-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | 2.172 % | yes | ss_cold vdd=5.0 sample 13 | schematic | signoff run signoff/pulser.toml |
-| ground screen's trip point at 5.0 V, VDD_LV 1.62 V | >= 0.05 and <= 0.15 x VDD | 0.1695 x VDD | no | ss_cold vdd=5.0 sample 18 | schematic | signoff run signoff/pulser.toml |
-| settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.1345 uA | yes | ff_hot | schematic | signoff run signoff/pulser.toml |
+| largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.028 V | no | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3989 V | no | ss_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1833 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| supply phase at OUT (0.5 VDD up to the lift's 1.5 VDD crossing) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 28.82 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubled phase at OUT (1.5 VDD up to 1.5 VDD down) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 29.37 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| supply-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -3.808 % | no | ss_cold vdd=5.0 sample 9 | schematic | signoff run signoff/pulser.toml |
+| doubled-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.068 % | yes | ss_cold vdd=5.0 sample 1 | schematic | signoff run signoff/pulser.toml |
+| ground screen's trip point at 5.0 V, VDD_LV 1.62 V | >= 0.05 and <= 0.15 x VDD | 0.0922 x VDD | yes | ss_cold vdd=5.0 sample 3 | schematic | signoff run signoff/pulser.toml |
+| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.335 uA | yes | ff_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 
 <!-- results end -->
 
-The reference pulse at tt, from `make pulse` (schematic). GPB follows OUT in
+The reference pulse at tt, from `make pulse` (drawn core extracted, the other blocks schematic). GPB follows OUT in
 the doubled phase, so it hides OUT there.
 
 ![Reference pulse at tt](doc/plots/pulse_tt.png)
@@ -148,18 +150,21 @@ it after the sign-off.
 
 ## CI time
 
-Run times of `signoff run signoff/pulser.toml` on an 8-core machine, one
-thread per ngspice run. Seconds are those of one ngspice run, from its deck's
-and its log's file times. The run's wall time was 336 s (spec 319 s, fault
-16 s). `.ci/run` prints the wall time of the whole CI run, with the Python
-environment and the measurement tests: 340 s for `bash .ci/run` on a clean
-clone with an empty HOME, on the same machine.
+Run times of `bash .ci/run` on a clean clone with an empty HOME, on an 8-core
+machine, one thread per ngspice run: 899 s of wall time, of which `signoff run
+signoff/pulser.toml` took about 850 s (spec 818 s, fault 35 s) and `signoff
+run signoff/core.toml` about 20 s. Seconds a run are the mean of one ngspice
+run's deck and log file times in that CI run, with all eight cores busy.
 
 | Configuration or fault | Bench | Runs | Seconds a run | Run seconds |
 |---|---|---|---|---|
-| pulser | pulse (4 corners, 40 mismatch samples at ss_cold) | 44 | 14 | 628 |
-| pulser | stress (4 corners at 5.0 V) | 4 | 19 | 75 |
-| pulser | trip (4 corners and 2 at 5.0 V, 20 samples each) | 120 | 15 | 1760 |
-| pulser | idle (4 corners, and 70 C) | 8 | 4 | 31 |
-| fault well_gates_swapped | pulse at tt (row function_tt) | 1 | 16 (check time) | 16 |
+| pulser | pulse (4 corners, 40 mismatch samples at ss_cold) | 44 | 38 | 1674 |
+| pulser | stress (4 corners at 5.0 V) | 4 | 113 | 454 |
+| pulser | trip (4 corners and 2 at 5.0 V, 20 samples each) | 120 | 35 | 4229 |
+| pulser | idle (4 corners, and 70 C) | 8 | 10 | 81 |
+| fault well_gates_swapped | pulse at tt (row function_tt), after `make layout` | 1 | 35 (check time) | 35 |
+| core | DRC, LVS, extraction and three block benches at 3 corners; fault latch_well_in_substrate | | | about 20 |
 
+The sum, about 6,500 CPU-seconds, is 45 % of the 14,400 that 8 cores give in
+30 minutes. A trip run takes 35 s here against the plan's 30 s on one thread;
+alone it took 23 s.
