@@ -10,6 +10,8 @@ from pathlib import Path
 import numpy as np
 
 NS = 1e-9
+PC = 1e-12
+MA = 1e-3
 PULSE_COLUMNS = ("i1", "i2", "i3", "vdd", "vdd_lv", "out", "cb", "gpb", "gpbb", "idd", "idd_lv")
 GROUNDS = ("0", "gnd")
 # Every isolated p-well (an NMOS body off ground) sits in the deep n-well at CT
@@ -294,13 +296,19 @@ def measure_pulse(folder):
         # Time the output against the pins
         timing = output_edges(time, out, pulse, supply)
 
+        # Take the energy, and VDD's charge and peak current
         energy = integral(time, power, *window) / NS
+        charge = integral(time, columns["idd"], *window) / PC
+        drawn = span(time, columns["idd"], *window)[1]
+        current = float(drawn.max()) / MA
         results.append({"ok": ok, "supply": supply, "level": level, "peak": peak, "ground": ground, "rise": rise,
-                        "fall": fall, "upsets": upsets, "gpb": gpb_supply, "gpbb": gpbb_doubled, "energy": energy} | timing)
+                        "fall": fall, "upsets": upsets, "gpb": gpb_supply, "gpbb": gpbb_doubled, "energy": energy,
+                        "charge": charge, "current": current} | timing)
         say(f"pulse {number} at {pulse['start'] / NS:.2f} ns: VDD {supply:.4g} V, T1 end {level:.4g} V, "
             f"peak {peak:.4g} V, ground {ground:.4g} V, rise {'none' if rise is None else f'{rise:.3f} ns'}, "
             f"fall {'none' if fall is None else f'{fall:.3f} ns'}, GPB-CB {gpb_supply:+.3f} V, GPB-OUT {gpb_doubled:+.3f} V, "
-            f"GPBB-CB {gpbb_doubled:+.3f} V, energy {energy:.4g} nJ over {(window[1] - window[0]) / NS:.1f} ns")
+            f"GPBB-CB {gpbb_doubled:+.3f} V, energy {energy:.4g} nJ over {(window[1] - window[0]) / NS:.1f} ns, "
+            f"VDD charge {charge:.4g} pC, peak {current:.4g} mA")
         say(f"pulse {number} delays: supply {text(timing['delay_supply'])}, doubled {text(timing['delay_doubled'])}, "
             f"ground {text(timing['delay_ground'])}; widths: supply {text(timing['supply_width'])} "
             f"of {timing['supply_target']:.3f} ns, doubled {text(timing['doubled_width'])} of {timing['doubled_target']:.3f} ns")
@@ -319,6 +327,8 @@ def measure_pulse(folder):
     figures |= {
         "hs_upsets": sum(result["upsets"] for result in results),
         "energy_nj": max(result["energy"] for result in results),
+        "vdd_charge_pc": max(result["charge"] for result in results),
+        "vdd_peak_ma": max(result["current"] for result in results),
         "supply_ratio": min(result["level"] / result["supply"] for result in results),
         "ground_ratio": max(result["ground"] / result["supply"] for result in results),
         "gpb_t1_v": max(abs(result["gpb"]) for result in results),

@@ -30,9 +30,9 @@ module seq (
   //   SUPPLY   S1                             T1 periods
   //   DOUBLED  S2                             T2 periods, then PREP or GROUND
   //   GROUND   S3, CMP_CLK 4 periods in       5 periods
-  //   SEND     TDO (1, supply, doubled and    4 bits
-  //            ground pass flags)
-  //   DONE     -                              TE low
+  //   SEND     S3, TDO (1, supply, doubled    4 bits
+  //            and ground pass flags)
+  //   DONE     S3                             TE low
   //
   // CMP_EN is high from the first PREP to the end of SEND.
   typedef enum logic [3:0] {
@@ -171,13 +171,13 @@ module seq (
 
         // Strobe four periods into ground, then load the start bit and the
         // flags. The ground flag is inverted because that screen passes below
-        // its setting.
+        // its setting. S3 stays high until TE falls, because the CMUT still
+        // rings and a floating OUT would swing below VSS.
         GROUND: begin
           if (count == 8'd3) CMP_CLK <= 1'b1;
           if (count == 8'd4) begin
             state     <= SEND;
             count     <= 8'd0;
-            S3        <= 1'b0;
             frame_out <= {1'b1, result, !CMP_OUT};
           end
         end

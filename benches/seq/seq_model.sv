@@ -114,9 +114,9 @@ module seq_model;
       hold(P_CMP_CLK, strobe[p], strobe[p] + 1);
     end
 
-    // last ground phase, then the start bit and the pass flags on TDO
+    // last ground phase, held until TE falls, then the start bit and the pass flags on TDO
     ground_start[3] = ground;
-    hold(P_S3, ground, ground + 5);
+    hold(P_S3, ground, EDGES);
     frame_out = ground + 5;
     flags = {decision[0], decision[1], !decision[2]};
     if (frame_out + 3 < EDGES) begin

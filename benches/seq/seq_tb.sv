@@ -151,7 +151,10 @@ module seq_tb;
           rule(now[1] && !previous[1], "CMP_EN did not rise with the first S3");
         end
       end
-      if (!now[4] && previous[4]) s3_fall = rising_edges;
+      if (!now[4] && previous[4]) begin
+        s3_fall = rising_edges;
+        rule(pulses < 3, "S3 fell after the last pulse with TE still high");
+      end
 
       // DIV_RST and CMP_AZ
       if (now[3] && !previous[3]) begin

@@ -145,6 +145,7 @@ def make_pulses(shapes, end=None, seed=1):
         if 0.1 * peak > floor:
             fall = fall_constant * math.log((0.9 * peak - floor) / (0.1 * peak - floor)) / NS
         expected.append({"supply": plateau / VDD, "peak": peak / VDD, "ground": ground / VDD, "rise": rise,
+                         "vdd_peak": (BASE_CURRENT + max(shape["current"], shape.get("early", 0.0))) / 1e-3,
                          "fall": fall, "charge": shape["current"] * (T1 - RAMP) + shape.get("early", 0.0) * 10 * NS}
                         | edge_delays(level_before, supply_level, plateau, target, rise_constant, peak, floor, fall_constant))
 
@@ -166,6 +167,7 @@ def make_pulses(shapes, end=None, seed=1):
             finish = time[-1]
         width = finish - begin
         expected[number]["energy"] = (VDD * (BASE_CURRENT * width + expected[number]["charge"]) + VDD_LV * LV_CURRENT * width) / NS
+        expected[number]["vdd_charge"] = (BASE_CURRENT * width + expected[number]["charge"]) / 1e-12
 
     waves = {"time": time, "i1": i1, "i2": i2, "i3": i3, "vdd": np.full_like(time, VDD), "vdd_lv": np.full_like(time, VDD_LV),
              "out": out, "cb": cb, "gpb": gpb, "gpbb": gpbb, "idd": idd, "idd_lv": np.full_like(time, LV_CURRENT)}
@@ -197,6 +199,8 @@ def check_figures(figures, expected):
     assert figures["rise_ns"] == pytest.approx(max(pulse["rise"] for pulse in expected), abs=0.02)
     assert figures["fall_ns"] == pytest.approx(max(pulse["fall"] for pulse in expected), abs=0.02)
     assert figures["energy_nj"] == pytest.approx(max(pulse["energy"] for pulse in expected), rel=1e-4)
+    assert figures["vdd_charge_pc"] == pytest.approx(max(pulse["vdd_charge"] for pulse in expected), rel=1e-4)
+    assert figures["vdd_peak_ma"] == pytest.approx(max(pulse["vdd_peak"] for pulse in expected), rel=1e-6)
 
 
 # Pulse figures

@@ -207,12 +207,16 @@ CMP_CLK  _______________________ ... _________ ... __________|‾|______|‾|
 | Edge | Event |
 |---|---|
 | g3+4 (g3: the third pulse's S2 falls) | strobe of the ground screen |
-| g3+5 | CMP_OUT read, S3 falls |
+| g3+5 | CMP_OUT read |
 | falling edges g3+5 to g3+8 | TDO shows 1, then the supply, doubled and ground pass flags |
 | g3+9 | CMP_EN falls |
+| TE falls | S3 falls, OUT is released |
 
 Read TDO on the rising edges g3+6 to g3+9. TDO then stays low until TE falls.
-A new test needs TE low, then high again. With TE low the sequencer is held
+S3 stays high from the third pulse's ground phase until TE falls, so the
+sequencer never releases OUT while the CMUT still rings (see Release to
+receive). Hold TE high for the ground hold given there after the flags are
+read. A new test needs TE low, then high again. With TE low the sequencer is held
 in reset (asserted at once, released through two flops), and S1 to S3,
 DIV_RST, CMP_CLK, CMP_EN and CMP_AZ are low.
 
