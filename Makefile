@@ -1,35 +1,51 @@
 # wespulse-doubler
-# Use the project's environment when .ci/run has made it
-PYTHON ?= $(if $(wildcard build/venv/bin/python3),build/venv/bin/python3,python3)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+VENV := build/venv
+PYTHON := $(VENV)/bin/python3
+PACKAGES := $(VENV)/.installed
+GDS := build/layout/boot.gds build/layout/fls.gds build/layout/ostack.gds
+DRAW = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+# The sign-off benches run python3 from PATH, so the project's environment goes first.
+SIGNOFF_PATH = PATH="$(abspath $(VENV)/bin):$$PATH"
 
+.DELETE_ON_ERROR:
 .PHONY: pulse test measure-test signoff readme layout layout-plot
 
-pulse:
-	signoff sim signoff/pulser.toml pulse --corner tt
+# Python environment
+$(PACKAGES): requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+# Drawn core, once for the targets that need it
+$(GDS) &: layout/core.tcl
+	$(DRAW)
+
+pulse: $(GDS) $(PACKAGES)
+	$(SIGNOFF_PATH) signoff sim signoff/pulser.toml pulse --corner tt
 	$(PYTHON) scripts/plot_pulse.py build/signoff/pulser.sim.pulse/spec/pulse/tt/pulse.dat doc/plots/pulse_tt.png
 
-measure-test:
+measure-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests/cases
 
 layout:
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+	$(DRAW)
 
-layout-plot: layout
+layout-plot: $(GDS)
 	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/plots/core_layout.png
 
-signoff: layout cosim
+signoff: $(GDS) cosim $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || status=1; \
+	  $(SIGNOFF_PATH) signoff run $$config || status=1; \
 	done; exit $$status
 
 test: measure-test signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-readme:
+readme: $(PACKAGES)
 	$(PYTHON) scripts/results_table.py build/signoff/pulser/spec/values.csv
 
 # test sequencer
@@ -49,13 +65,10 @@ build/cosim/seq.vvp: rtl/seq.sv
 	iverilog -g2012 -s seq -o $@ rtl/seq.sv
 
 # Model and screen sweep
-# The sign-off commands run python3 from PATH, so the project's environment goes first.
-SIGNOFF_PATH = PATH="$(abspath $(dir $(PYTHON))):$$PATH"
-
-model: layout
+model: $(GDS) $(PACKAGES)
 	$(SIGNOFF_PATH) signoff sim signoff/pulser.toml model --corner tt
 
-sweep: layout
+sweep: $(GDS) $(PACKAGES)
 	rm -rf build/sweep
 	$(SIGNOFF_PATH) signoff sim signoff/pulser.toml cmp_tb --corner tt --samples 20 -j 2 --out build/sweep/cmp
 	for corner in tt ss_hot ff_hot; do \
@@ -66,7 +79,7 @@ sweep: layout
 .PHONY: model sweep
 
 # Doubled peak against VDD and load
-peak-curve: layout
+peak-curve: $(GDS) $(PACKAGES)
 	rm -rf build/peak
 	@# signoff sim exits 1 where a row misses, as the doubled peak does at 4 pF; the plot checks every run
 	-$(SIGNOFF_PATH) signoff sim signoff/pulser.toml pulse --corner tt --samples 0 --at vdd=4.0,4.5,5.0 --at cstatic=1p,2p,3p,4p -j 2 --out build/peak/pulse
@@ -74,7 +87,7 @@ peak-curve: layout
 	$(PYTHON) scripts/plot_peak.py build/peak/pulse build/peak/model doc/plots/peak_vdd_load.png
 
 # Datasheet tables and plots from the last sign-off run
-datasheet:
+datasheet: $(PACKAGES)
 	$(PYTHON) scripts/datasheet_tables.py build/signoff/pulser
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/pulser
 

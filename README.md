@@ -156,7 +156,9 @@ The datasheet is `doc/datasheet.md`.
 ## Getting started
 
 You need the tools listed below on your PATH and the SKY130 PDK in
-`$PDK_ROOT`. Three commands cover daily work:
+`$PDK_ROOT`. The first target that needs them creates the Python environment
+in `build/venv` (pip installs the packages pinned in `requirements.txt`) and
+draws the layout. Three commands cover daily work:
 
 ```
 make pulse   # simulates the reference pulse at tt, prints its figures, writes doc/plots/pulse_tt.png
@@ -170,7 +172,7 @@ Other targets: `make seq` (sequencer testbench and reset test), `make flow`
 `make datasheet` (the datasheet's characteristics table and plots from the
 last `make test`).
 
-`bash .ci/run` installs a Python environment in `build/venv` and runs `make test`.
+`bash .ci/run` installs the missing system tools and runs `make test`.
 
 ## Tools
 
@@ -184,7 +186,7 @@ last `make test`).
 | SKY130 PDK (`$PDK_ROOT/sky130A`) | device models |
 | Icarus Verilog 13 | the sequencer's testbench and reset test, and the sequencer inside ngspice (d_cosim) in the test-mode run |
 | Yosys, OpenROAD and OpenROAD-flow-scripts (`$FLOW_HOME`) | the sequencer's stock flow on sky130hd (`make flow`) |
-| Python 3.11 with numpy, scipy, matplotlib, pytest (pinned in `.ci/run`) | the measurement script, the model, their tests and the plots |
+| Python 3.11 with numpy, scipy, matplotlib, pytest (pinned in `requirements.txt`) | the measurement script, the model, their tests and the plots |
 | GNU make | the targets above |
 
 ## Open items
