@@ -9,9 +9,10 @@ from pathlib import Path
 
 import numpy as np
 
+from netlist import NetlistError, flatten, read_netlist
+
 NS = 1e-9
 PULSE_COLUMNS = ("i1", "i2", "i3", "vdd", "vdd_lv", "out", "cb", "gpb", "gpbb", "idd", "idd_lv")
-GROUNDS = ("0", "gnd")
 # Every isolated p-well (an NMOS body off ground) sits in the deep n-well at CT
 DEEP_WELL = "out"
 SUPPLY_LEVEL = 0.95
@@ -347,135 +348,6 @@ def measure_pulse(folder):
     return figures, []
 
 
-# Netlist
-
-def is_kit_file(path):
-    kit = os.environ.get("PDK_ROOT")
-    resolved = str(path.resolve())
-    return "/libs.tech/" in resolved or bool(kit) and resolved.startswith(str(Path(kit).resolve()) + "/")
-
-
-def read_cards(path, folder, title, chain=()):
-    """The cards of a SPICE file in lower case, with its includes read in place."""
-    path = path.resolve()
-    if path in chain:
-        raise Failure(f"{path} includes itself")
-    lines = path.read_text(errors="replace").split("\n")[1 if title else 0:]
-    cards, control = [], False
-    for line in lines:
-        stripped = line.strip()
-        if not stripped or stripped.startswith("*"):
-            continue
-        line = re.sub(r"(^|\s)[$;].*", "", line).strip()
-        if not line:
-            continue
-        word = line.split()[0].lower()
-        if control:
-            control = word != ".endc"
-            continue
-        if word == ".control":
-            control = True
-            continue
-        if line.startswith("+"):
-            if cards:
-                cards[-1] += " " + line[1:]
-            continue
-        if word == ".end":
-            break
-        if word in (".include", ".inc"):
-            name = line.split(None, 1)[1].strip().strip("\"'") if len(line.split()) > 1 else ""
-            place = Path(name) if Path(name).is_absolute() else folder / name
-            if not place.is_file() and not Path(name).is_absolute():
-                place = path.parent / name
-            if not place.is_file():
-                raise Failure(f"{path} includes {name}, which is missing")
-            if is_kit_file(place):
-                continue
-            cards += read_cards(place, folder, False, (*chain, path))
-            continue
-        cards.append(line)
-    return [card.lower() for card in cards]
-
-
-def instance(card):
-    """Name, nodes and subcircuit of an X card."""
-    plain = re.sub(r"\{[^}]*\}|'[^']*'", "0", card)
-    plain = re.sub(r"\s*=\s*", "=", plain)
-    words = plain.split()
-    head = []
-    for word in words[1:]:
-        if "=" in word or word == "params:":
-            break
-        head.append(word)
-    if len(head) < 2:
-        raise Failure(f"cannot read the instance {card!r}")
-    return words[0], head[:-1], head[-1]
-
-
-def read_netlist(folder):
-    deck = folder / "run.sp"
-    if not deck.is_file():
-        raise Failure(f"{deck} is missing")
-    if not (folder / "cells.spice").is_file():
-        raise Failure(f"{folder / 'cells.spice'} is missing")
-    top, subcircuits, shared, open_ = [], {}, set(), []
-    for card in read_cards(deck, folder, True):
-        words = card.split()
-        if words[0] == ".subckt":
-            ports = []
-            for word in re.sub(r"\s*=\s*", "=", card).split()[2:]:
-                if "=" in word or word == "params:":
-                    break
-                ports.append(word)
-            open_.append((words[1], ports, []))
-        elif words[0] == ".ends":
-            if not open_:
-                raise Failure(f".ends without .subckt in {deck}")
-            name, ports, body = open_.pop()
-            subcircuits.setdefault(name, (ports, body))
-        elif words[0] == ".global":
-            shared.update(words[1:])
-        elif words[0].startswith("x"):
-            (open_[-1][2] if open_ else top).append(card)
-    if open_:
-        raise Failure(f".subckt {open_[-1][0]} has no .ends")
-    return top, subcircuits, shared
-
-
-def flatten(cards, subcircuits, shared, path="", ports=None, depth=0):
-    """The leaf MOS and MIM devices under cards, with their nodes as the data names them."""
-    if depth > 50:
-        raise Failure(f"subcircuits nest too deep at {path}")
-    ports = ports or {}
-
-    def node(name):
-        if name in ports:
-            return ports[name]
-        if name in GROUNDS or name in shared or not path:
-            return "0" if name in GROUNDS else name
-        return f"{path}.{name}"
-
-    devices = []
-    for card in cards:
-        name, nodes, model = instance(card)
-        full = f"{path}.{name}" if path else name
-        mapped = [node(word) for word in nodes]
-        kind = next((kind for kind in ("nfet", "pfet", "cap_mim_m3") if model.startswith(f"sky130_fd_pr__{kind}")), None)
-        if kind:
-            count = 2 if kind == "cap_mim_m3" else 4
-            if len(mapped) != count:
-                raise Failure(f"{full} ({model}) has {len(mapped)} terminals, not {count}")
-            devices.append((kind, full, mapped))
-        elif model in subcircuits:
-            inner, body = subcircuits[model]
-            if len(inner) != len(mapped):
-                raise Failure(f"{full} gives {len(mapped)} nodes to {model}, which has {len(inner)} ports")
-            devices += flatten(body, subcircuits, shared, full, dict(zip(inner, mapped)), depth + 1)
-        elif not model.startswith("sky130_fd_pr__"):
-            raise Failure(f"{full} calls {model}, which is not defined")
-    return devices
-
-
 # Stress bench
 
 def measure_stress(folder):
@@ -483,7 +355,11 @@ def measure_stress(folder):
     columns = read_data(path)
     need(columns, ("cb", DEEP_WELL), path)
     time = columns["time"]
-    devices = flatten(*read_netlist(folder))
+    deck = folder / "run.sp"
+    for place in (deck, folder / "cells.spice"):
+        if not place.is_file():
+            raise Failure(f"{place} is missing")
+    devices = flatten(*read_netlist(deck, folder))
     mos = [device for device in devices if device[0] != "cap_mim_m3"]
     mims = [device for device in devices if device[0] == "cap_mim_m3"]
     say(f"found {len(mos)} MOS and {len(mims)} MIM devices")
@@ -547,7 +423,7 @@ def main(arguments):
         return 2
     try:
         figures, notes = (measure_pulse if arguments[0] == "pulse" else measure_stress)(Path(folder))
-    except Failure as problem:
+    except (Failure, NetlistError) as problem:
         say(f"error: {problem}")
         return 1
     for name, value in figures.items():

@@ -11,7 +11,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import netlist
+from benches import netlist
 from .pulser import NS, Edge, ModelError, Parameters, Switch, reference
 
 ROOT = Path(__file__).resolve().parents[1]

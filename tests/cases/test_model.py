@@ -11,7 +11,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
 
-from model import netlist, screen  # noqa: E402
+from benches import netlist  # noqa: E402
+from model import screen  # noqa: E402
 from model.bench import BenchError, read_table, sweep_axes, values  # noqa: E402
 from model.pulser import EDGES, NS, Edge, Load, ModelError, Parameters, Switch, charge_sharing, levels, reference  # noqa: E402
 
