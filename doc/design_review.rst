@@ -3,8 +3,9 @@ Design review
 
 This table follows the plan's design review (findings DR-1 to DR-16), a
 second reading of the plan and the specification (cases R2-1 to R2-3), and
-the review of the first cut (findings DR-17 to DR-27), and the whole-circuit
-test-mode run with the sequencer (cases R3-1 and R3-2). Each
+the review of the first cut (findings DR-17 to DR-27), the whole-circuit
+test-mode run with the sequencer (cases R3-1 and R3-2), and the review of
+the extracted core and of the plan's new parts (findings DR-28 to DR-32). Each
 entry gives the failing case, its severity, the fix in this design and the run
 that covers it now. "Pending" means the part or the run does not exist yet, and
 the item stands in ``signoff/pending``.
@@ -227,6 +228,35 @@ the item stands in ``signoff/pending``.
        VDD ramps in 10 us or more.
      - Stress bench ramps VDD in 10 us; the ramp case no longer sets
        ``nw_forward_v`` (row well_forward).
+   * - DR-30
+     - With the four Ct units at the centre of a common-centroid array
+       shared with the replica, Ct1's OUT plate lies edge to edge with the
+       replica's REFS plate, a trip shift of +0.35 to +0.8 % at the doubled
+       strobe that grows with OUT.
+     - margin
+     - The divider's Ct and Cb units share a centroid among themselves, only
+       VSS-plated units face the OUT plate and the midpoints, and the
+       replica sits beside them; k_nom comes from the extracted trip run.
+     - Pending: the test channel (tdiv and cmp) is not drawn yet, so the trip
+       rows are schematic figures (``test_channel_drawn`` in
+       ``signoff/pending``).
+   * - DR-31
+     - A full shape sweep of about 9,500 model runs would take CI past its
+       share of the time budget.
+     - misses the CI aim
+     - The full sweep is a make target whose results are committed; CI runs
+       the recorded best shapes on transistors and a 3 by 3 by 3 model
+       neighbourhood check.
+     - Pending: the CMUT model and the shape sweep are not built yet
+       (``acoustic_output`` in ``signoff/pending``).
+   * - DR-32
+     - The reference pulser's pressure gain is a hydrophone reading 4.5 mm
+       away, in the far field, where on-axis pressure follows the membrane's
+       acceleration; an optimum chosen on face pressure picks other shapes.
+     - breaks a figure's meaning
+     - p_pp is the on-axis far-field pressure at 4.5 mm, with face pressure
+       printed beside it; T1, T2 and T3 run up to 120 ns.
+     - Pending, as DR-31 (``acoustic_output`` in ``signoff/pending``).
    * - R2-1
      - Ground phase: with OUT, CT and CB at 0 the latch is unpowered and
        GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD
