@@ -228,6 +228,21 @@ the item stands in ``signoff/pending``.
        VDD ramps in 10 us or more.
      - Stress bench ramps VDD in 10 us; the ramp case no longer sets
        ``nw_forward_v`` (row well_forward).
+   * - DR-28
+     - After the last ground phase OUT floats on Cf + Ctop, and the bench
+       CMUT's ringing arm swings it below VSS: one pulse at 5.0 V released
+       after 80 ns of ground reaches -0.46 V, four cycles -0.71 V (tt).
+       OUT is CT, so M4's drain, the deep n-well, CB's p-well and the latch's
+       n-well forward-bias.
+     - damages a device (latch-up), breaks a limit
+     - A ground hold before the release, stated in the datasheet as a rule
+       of use: 0.7 us after one pulse and 2.0 us after a burst of up to four
+       cycles with the bench CMUT. The sequencer holds S3 from its last
+       pulse until TE falls.
+     - Release benches ``release_pulse`` and ``release_burst`` at 5.0 V at
+       every corner, the last ground width stepped across one 120 ns period;
+       rows release_pulse and release_burst. Sequencer bench rule "S3 fell
+       after the last pulse with TE still high"; row sequencer_bench.
    * - DR-30
      - With the four Ct units at the centre of a common-centroid array
        shared with the replica, Ct1's OUT plate lies edge to edge with the

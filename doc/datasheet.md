@@ -70,10 +70,51 @@ its outputs low and the comparator draws no current.
 | Temperature | 0 | 27 | 70 | C |
 | T1 for a full supply level (reference shape) | 30 | | | ns |
 | Load | | 2 pF in parallel with 0.4 pF, 0.92 mH and 2 kohm in series | | |
+| Ground hold before OUT is released, after one pulse (bench CMUT) | 0.7 | | | us |
+| Ground hold before OUT is released, after a burst of up to four cycles (bench CMUT) | 2.0 | | | us |
 
 Either supply may come up first. The sign-off runs bring VDD up first (the
 harder order for the floating latch), and a crossing run brought VDD_LV up
 first (see the corner runs).
+
+## Release to receive
+
+Keep I3 high for the ground hold of the operating conditions before all
+pins go low for receive. The element keeps ringing after the pulse, and its
+motional arm still holds charge when OUT is released. OUT then floats on Cf
+and Ctop (about 23 pF, 21 pF at the fast corner, where Cf is smallest) and
+swings by up to 2 q_arm / (Cf + Ctop + Cm), depending on the ring's phase at
+the release. Below -0.3 V this swing forward-biases the junctions at OUT
+(M4's drain, the deep n-well at CT, CB's p-well and the latch's n-well),
+the path to latch-up. Holding OUT at ground does not damp the ring any
+faster than floating it (its decay time is 2L/R, 0.92 us for the bench
+CMUT), so the hold only waits for the arm's charge to decay. For an element
+other than the bench CMUT, hold for at least
+
+t = (2L/R) ln(2 q_arm / (0.3 V (Cf + Ctop)))
+
+where q_arm is the arm's charge when OUT reaches ground. With the bench CMUT
+at 5.0 V, q_arm is 5.8 to 5.9 pC after one reference pulse and 18.5 to
+19.0 pC after a burst of four 30/30/60 ns cycles, which gives 0.59 and
+1.65 us at ff_hot. A water-loaded element rings down far faster and needs
+much less.
+
+| Case, VDD 5.0 V | Ground hold | Least OUT after the release, worst corner | Least OUT with no hold, tt |
+|---|---|---|---|
+| one reference pulse | 0.7 us | -0.227 V (ff_hot) | -0.459 V (80 ns of ground) |
+| burst of four 30/30/60 ns cycles | 2.0 us | -0.185 V (ff_hot) | -0.714 V (80 ns of ground) |
+
+The figures come from the release benches (`benches/release_pulse.sp` and
+`benches/release_burst.sp`, boot, fls and ostack extracted, the rest
+schematic), run with `signoff sim signoff/pulser.toml release_pulse
+release_burst --corner C --at vdd=5.0` at every corner. Each steps the last
+ground width across one 120 ns period of the ring in 10 ns steps and keeps
+the worst release. The no-hold figures come from the same decks with the
+hold set to 30 and 60 ns. The least holds found at ff_hot were 0.46 and
+1.54 us at the bench's own release phases, and 0.55 and 1.58 us for any
+phase, so the stated holds carry margin. The rows release_pulse and
+release_burst hold OUT at or above -0.3 V in `signoff run
+signoff/pulser.toml`. In test mode the sequencer holds S3 until TE falls.
 
 ## Absolute ratings as designed
 

@@ -297,3 +297,18 @@ from one pulse built up into the next, and the doubled level at its strobe
 fell to 1.708 to 1.764 VDD at tt, at the 1.75 VDD setting. The test-mode run
 paces the pulses 2.5 us apart, as the pulse bench does, and the datasheet
 asks the tester for the same spacing.
+
+## OUT released while the CMUT rings
+
+With all pins low after the last ground phase, OUT floats on Cf + Ctop
+(about 23 pF) while the bench CMUT's motional arm still rings. Its charge
+then swings OUT below VSS by up to 2 q_arm / (Cf + Ctop + Cm): one pulse at
+5.0 V released after 80 ns of ground took OUT to -0.46 V and four cycles to
+-0.71 V (release benches with no hold, tt), forward-biasing every junction
+on OUT. Grounding OUT longer does not damp the arm faster, and a release
+resistor small enough to help would load the receive path. The cure is a
+ground hold before the release: 0.7 us after one pulse and 2.0 us after a
+four-cycle burst, against the least of 0.55 and 1.58 us found at ff_hot,
+where the smaller Cf gives the largest swing. The test sequencer used to
+drop S3 five periods into its last ground phase; it now holds S3 until TE
+falls.
