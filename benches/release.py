@@ -52,7 +52,8 @@ def find_releases(columns):
 
     releases, previous = [], 0.0
     for fall in falls:
-        later = any_rise[any_rise > fall]
+        # A pin that rises with I3's fall, as in a burst, is the next cycle
+        later = any_rise[any_rise > fall - 1 * NS]
         stop = later[0] if len(later) else time[-1]
         if stop - fall < NEXT_CYCLE:
             continue
