@@ -391,31 +391,34 @@ def measure_stress(folder):
 
     worst = {}
 
-    def judge(figure, values, device, what):
+    def judge(figure, values, device, what, nets):
         index = int(np.argmax(values))
         if figure not in worst or values[index] > worst[figure][0]:
-            worst[figure] = (float(values[index]), device, what, float(time[index]))
+            first, second = what.split("-")
+            worst[figure] = (float(values[index]), device, f"{what}: {nets[first]} to {nets[second]}",
+                             float(time[index]))
 
     # Scan every device
     for kind, name, nodes in mos:
         drain, gate, source, body = map(volts, nodes)
+        nets = dict(zip("dgsb", nodes)) | {"0": "0", "dnw": DEEP_WELL}
         for what, value in (("g-d", gate - drain), ("g-s", gate - source), ("g-b", gate - body)):
-            judge("vg_max_v", np.abs(value), name, what)
+            judge("vg_max_v", np.abs(value), name, what, nets)
         for what, value in (("d-s", drain - source), ("d-b", drain - body), ("s-b", source - body)):
-            judge("vj_max_v", np.abs(value), name, what)
+            judge("vj_max_v", np.abs(value), name, what, nets)
         if nodes[3] != "0":
-            judge("vj_max_v", np.abs(body), name, "b-0")
+            judge("vj_max_v", np.abs(body), name, "b-0", nets)
         if kind == "pfet":
-            judge("nw_forward_v", drain - body, name, "d-b")
-            judge("nw_forward_v", source - body, name, "s-b")
+            judge("nw_forward_v", drain - body, name, "d-b", nets)
+            judge("nw_forward_v", source - body, name, "s-b", nets)
         elif nodes[3] != "0":
-            judge("nw_forward_v", body - drain, name, "b-d")
-            judge("nw_forward_v", body - source, name, "b-s")
+            judge("nw_forward_v", body - drain, name, "b-d", nets)
+            judge("nw_forward_v", body - source, name, "b-s", nets)
             if nodes[3] != DEEP_WELL:
-                judge("nw_forward_v", body - columns[DEEP_WELL], name, "b-dnw")
+                judge("nw_forward_v", body - columns[DEEP_WELL], name, "b-dnw", nets)
     for _, name, (top, bottom) in mims:
-        judge("vmim_max_v", np.abs(volts(top) - volts(bottom)), name, "c0-c1")
-    judge("cb_under_v", -columns["cb"], "cb", "0-cb")
+        judge("vmim_max_v", np.abs(volts(top) - volts(bottom)), name, "c0-c1", {"c0": top, "c1": bottom})
+    judge("cb_under_v", -columns["cb"], "cb", "0-cb", {"0": "0", "cb": "cb"})
 
     order = ("vg_max_v", "vj_max_v", "vmim_max_v", "nw_forward_v", "cb_under_v")
     notes = [f"{figure} {worst[figure][0]:.4g} V at {worst[figure][1]} ({worst[figure][2]}), {worst[figure][3] / NS:.3f} ns"

@@ -553,9 +553,9 @@ def test_stress_worst_values(tmp_path, swapped):
     assert figures["nw_forward_v"] == pytest.approx(0.3)
     assert figures["cb_under_v"] == pytest.approx(0.35)
     when = f"{time[worst] / NS:.3f} ns"
-    assert f"vg_max_v 5.8 V at xdut.x1.xmp (g-b), {when}" in done.stderr
-    assert f"vj_max_v 9.9 V at xdut.x1.xmp (b-0), {when}" in done.stderr
-    assert f"vmim_max_v 5.4 V at xdut.x1.xc (c0-c1), {when}" in done.stderr
+    assert f"vg_max_v 5.8 V at xdut.x1.xmp (g-b: xdut.x1.g to nwell), {when}" in done.stderr
+    assert f"vj_max_v 9.9 V at xdut.x1.xmp (b-0: nwell to 0), {when}" in done.stderr
+    assert f"vmim_max_v 5.4 V at xdut.x1.xc (c0-c1: out to xdut.x1.mid), {when}" in done.stderr
 
 
 @pytest.mark.parametrize("device", ["xdut.x1.xmn", "xdut.xm3"])
@@ -565,12 +565,12 @@ def test_stress_gate_on_either_device(tmp_path, device):
     voltages["xdut.x1.g"][:] = 0.8
     if device == "xdut.x1.xmn":
         voltages["xdut.x1.g"][4] = 5.45
-        expected = "vg_max_v 5.45 V at xdut.x1.xmn (g-b)"
+        expected = "vg_max_v 5.45 V at xdut.x1.xmn (g-b: xdut.x1.g to 0)"
     else:
         for node in ("xdut.x1.g", "out", "nwell"):
             voltages[node][4] = 5.45
         voltages["cb"][4] = 5.6
-        expected = "vg_max_v 5.6 V at xdut.xm3 (g-s)"
+        expected = "vg_max_v 5.6 V at xdut.xm3 (g-s: cb to 0)"
     write_stress(tmp_path, time, voltages)
     done, figures = run("stress", tmp_path)
     assert done.returncode == 0, done.stderr
@@ -604,15 +604,15 @@ def test_stress_isolated_well_forward(tmp_path, case):
     # Forward-bias one junction at a time
     if case == "n+ into p-well":
         voltages["cb"][4] = 0.65
-        expected, label, value = 4, "xdut.x1.xmi (b-d)", 0.45
+        expected, label, value = 4, "xdut.x1.xmi (b-d: cb to xdut.x1.mid)", 0.45
     elif case == "p-well into deep n-well":
         voltages["cb"][3] = 0.6
         voltages["out"][3] = 0.05
         voltages["xdut.x1.mid"][3] = 0.6
-        expected, label, value = 3, "xdut.x1.xmi (b-dnw)", 0.55
+        expected, label, value = 3, "xdut.x1.xmi (b-dnw: cb to out)", 0.55
     else:
         voltages["nwell"][6] = 0.62
-        expected, label, value = 6, "xdut.x1.xmp (s-b)", 0.38
+        expected, label, value = 6, "xdut.x1.xmp (s-b: out to nwell)", 0.38
     write_stress(tmp_path, time, voltages, cells=WELL_CELLS)
     done, figures = run("stress", tmp_path)
     assert done.returncode == 0, done.stderr
