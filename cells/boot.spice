@@ -32,7 +32,7 @@ XRNW VDD NW VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 0.5 Mohm charges NW with 
 * MWb gate: VDD while SETON is high, CB through the doubled phase
 XMGI SETONB SETON VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ minimum inverter
 XMGIP SETONB SETON VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ minimum inverter
-XMGU GW SETONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds MWb off while NW sits at VDD
+XMGU GW SETONB VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ turns MWb off fast as SETON rises, before M3 pulls OUT and NW down together
 XMGN GW SETONB GX VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ passes CB near VSS at the start of doubled
 XMGS GX GPB CB CB sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ only once the latch holds GPB at CT, so an empty Cf keeps NW at VDD; p-well at CB
 XMGK GX SETON CB CB sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds GX at CB while SETON is high, so it cannot float below CB after the fall; p-well at CB

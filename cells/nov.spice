@@ -18,8 +18,8 @@ XP1 DRIVE IN VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244
 XN1 DRIVE IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
 XR DRIVE SLOW VSS sky130_fd_pr__res_high_po_0p35 l={length} $ about 1.1 kohm per um, sets the delay with XC
 XC VDD SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=3 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 35 fF to VDD, so SLOW rises with VDD and the delayed requests power up low
-XP2 OUT SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XN2 OUT SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XP2 OUT SLOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.84 ps=3.84 $ twice minimum, holds OUT against the edges of the gates it drives
+XN2 OUT SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum, holds OUT against the edges of the gates it drives
 .ends
 
 .subckt nov REQ_S REQ_D REQ_G OUT G1 G2B GPAB SETON SETOFF G3 G4 VDD VSS
@@ -32,8 +32,8 @@ XSN OUT VDD SENSE VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=
 XSK SENSE OUT_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ weak keeper, XSN overpowers it
 XSRP OUT_LOW SENSE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ trips near VDD/2
 XSRN OUT_LOW SENSE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trips near VDD/2
-XSOP OUT_OK OUT_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
-XSON OUT_OK OUT_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum inverter
+XSOP OUT_OK OUT_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1.68 l=0.5 ad=0.487 as=0.487 pd=3.84 ps=3.84 $ holds OUT_OK against DOUBLED_B's edges
+XSON OUT_OK OUT_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds OUT_OK against DOUBLED_B's edges
 
 * admit the doubled request only with Cf charged, and hold its end
 * The end of doubled is held back to match the lift's own delay, so the
@@ -115,8 +115,8 @@ XBRESET_DONE RESET_DONE_SLOW RESET_DONE VDD VSS nov_buffer
 
 * drive MPa
 * MPa waits for the latch's release, so SETOFF never meets a rising CT.
-XRP1 READY_S_B REQ_S_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XRP2 READY_S_B SETOFF_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XRP1 READY_S_B REQ_S_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds READY_S_B against SETOFF_LOW's rise
+XRP2 READY_S_B SETOFF_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ holds READY_S_B against SETOFF_LOW's rise
 XRN1 READY_S_B SETOFF_LOW READY_S_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
 XRN2 READY_S_N1 REQ_S_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ series pair
 XRI1 SUPPLY_READY READY_S_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ minimum inverter
@@ -124,11 +124,15 @@ XRI2 SUPPLY_READY READY_S_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad
 XPA1 GPAB_PRE SUPPLY_READY VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA2 GPAB_PRE SETON_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPA3 GPAB_PRE G3_LOW VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XGPAB_N1 GPAB_PRE SUPPLY_READY GPAB_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
-XGPAB_N2 GPAB_N1 SETON_HIGH GPAB_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+* SETON_HIGH is on top of the stack because it is high whenever another
+* input falls. The node that then floats lies between two devices that are
+* off, so the bottom device's channel charge reaches no gate held at VDD.
+XGPAB_N1 GPAB_PRE SETON_HIGH GPAB_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XGPAB_N2 GPAB_N1 SUPPLY_READY GPAB_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNA3 GPAB_N2 G3_LOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
-XCGPAB_N1 VSS GPAB_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
-XCGPAB_N2 VSS GPAB_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
+XCGPAB_N1 VSS GPAB_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
+XCGPAB_N2 VSS GPAB_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
+XCGPAB_PRE VSS GPAB_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds GPAB_PRE against its inputs' edges
 XPAB1 GPAB_B GPAB_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ taper
 XNAB1 GPAB_B GPAB_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ taper
 XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ MPa off first, holds GPAB against MPa's Miller charge at the lift
@@ -138,11 +142,13 @@ XNAB2 GPAB GPAB_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.
 XPG1 G3_PRE REQ_G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPG2 G3_PRE GPAB_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPG3 G3_PRE SETON_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XG3_N1 G3_PRE REQ_G G3_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
-XG3_N2 G3_N1 GPAB_HIGH G3_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+* GPAB_HIGH is on top of the stack for the same reason as SETON_HIGH above.
+XG3_N1 G3_PRE GPAB_HIGH G3_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XG3_N2 G3_N1 REQ_G G3_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNG3 G3_N2 SETON_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
-XCG3_N1 VSS G3_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
-XCG3_N2 VSS G3_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the stack node while its neighbours are off
+XCG3_N1 VSS G3_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
+XCG3_N2 VSS G3_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
+XCG3_PRE VSS G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds G3_PRE against its inputs' edges
 XPGB1 G3 G3_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.08 pF rises in 1 ns at ss_hot
 XNGB1 G3 G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.08 pF falls fast
 
@@ -153,8 +159,8 @@ XPX3 READY_B GPAB_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 XREADY_N1 READY_B REQ_D_HOLD READY_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XREADY_N2 READY_N1 SETON_LOW READY_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNX3 READY_N2 GPAB_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
-XPXL1 READY_LATE_SLOW READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=3 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the pulse width with CXL
-XCXL VSS READY_LATE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load, swamps XPXL1's kick from READY_B
+XPXL1 READY_LATE_SLOW READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the pulse width with CXL
+XCXL VSS READY_LATE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate load, swamps XPXL1's kick from READY_B
 XNXL1 READY_LATE_SLOW READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPXL2 READY_STAGE1 READY_LATE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XNXL2 READY_STAGE1 READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCNXL2, enables late
@@ -164,7 +170,7 @@ XCPXL3 VSS RESET_DONE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.5
 XNXL3 RESET_DONE_SLOW READY_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XSETOFF_P1 SETOFF_P1 READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
 XPF2 SETOFF_PRE READY_LATE SETOFF_P1 VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series pair
-XCSETOFF_P1 VSS SETOFF_P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds the series node while both devices are off
+XCSETOFF_P1 VSS SETOFF_P1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the series node while both devices are off
 XNF1 SETOFF_PRE READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNF2 SETOFF_PRE READY_LATE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 * The latch floats while Cf is empty, so both of its nodes are held at VSS
@@ -211,8 +217,8 @@ XNS1 SETON_PRE REQ_D_HOLD VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0
 XNS2 SETON_PRE G1_NOT_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPSB1 SETON_B SETON_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XNSB1 SETON_B SETON_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
-XPSB2 SETON SETON_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.02 pF
-XNSB2 SETON SETON_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 0.02 pF
+XPSB2 SETON SETON_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds SETON against the core's edges
+XNSB2 SETON SETON_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ holds SETON low while CB falls under XMGK
 
 * tie the cascode gate
 XPT G4 VSS VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ about 1 kohm holds G4 against M4's Miller charge

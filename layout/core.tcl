@@ -215,11 +215,21 @@ track CB -16.0 50.0 $x2
 track CT -17.6 52.0 $x2 2.0
 via3 52.2 -18.4 53.8 -16.8
 track VDD -20.2 55.0 $x2 2.0
+# The internal nets run only as far as their devices, so each track passes
+# few neighbours. Full-length tracks kicked SETON and SETONB past the rails.
 set k 0
-foreach net {NW GW GX SETONB} { track $net [expr {-22.0 - 0.9 * $k}] 55.0 $x2; incr k }
+foreach {net x1 x3} {NW 103.5 159.5 GW 114.0 136.3 GX 124.7 148.7 SETONB 115.0 133.2} {
+  track $net [expr {-22.0 - 0.9 * $k}] $x1 $x3
+  incr k
+}
 track VSS -26.0 55.0 $x2 1.0
-set k 0
-foreach net {G1 G2B GPAB GPB GW_G SETON SETONB_G} { track $net [expr {16.0 + 0.9 * $k}] 55.0 $x2; incr k }
+# SETON and SETONB lie outermost, a track clear of GW, and G2B lies away
+# from GPAB, since each is weakly held while its neighbour swings by VDD. GW
+# runs the whole length beside GPB, which it helps down with CT on the fall.
+foreach {net y x1 x3} [list G2B 16.0 55.0 $x2 G1 16.9 55.0 $x2 GPAB 17.8 55.0 $x2 GPB 18.7 55.0 $x2 \
+    GW_G 19.6 55.0 $x2 SETONB_G 21.4 115.1 136.5 SETON 22.3 55.0 $x2] {
+  track $net $y $x1 $x3
+}
 
 # Draw M1 in its p+ guard
 mos XM1 $nmos 62.0 0 20 0.5 10
@@ -277,7 +287,7 @@ tie NW 112.3 -7.0
 
 # Draw the GW logic PMOS
 mos XMGIP $pmos 119.0 0 2 0.5 1
-mos XMGU $pmos 122.0 0 2 0.5 1
+mos XMGU $pmos 122.0 0 4 0.5 1
 mos XMGP $pmos 125.0 0 4 0.5 1
 ring nwell 117.0 -5.0 127.5 5.0
 sd XMGIP 0 SETONB
@@ -407,7 +417,11 @@ set k 0
 foreach net {CT CB GPB GPBB VSS} { track $net [expr {-8.0 - 0.9 * $k}] $x1 $x2; incr k }
 foreach net {NS1 NS2} { track $net [expr {-8.0 - 0.9 * $k}] 35.5 47.5; incr k }
 set k 0
-foreach net {GPBB_G GPB_G CB_G VDD SETON SETOFF} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
+foreach net {GPBB_G GPB_G CB_G VDD} { track $net [expr {8.0 + 0.9 * $k}] $x1 $x2; incr k }
+# SETON and SETOFF run only over their own set device, so neither one's edge
+# reaches the other. SETOFF's rise once lifted SETON 0.17 V above VDD.
+track SETON [expr {8.0 + 0.9 * $k}] 38.5 41.5
+track SETOFF [expr {8.0 + 0.9 * ($k + 1)}] 44.5 47.5
 
 # Draw the latch PMOS
 mos XMLP1 $pmos 2.0 0 6 0.5 1
@@ -492,7 +506,7 @@ ring psub -3.0 -14.8 50.0 22.0
 tie VSS 48.0 -14.8
 
 # Label the ports
-foreach {net x} {CT -1.0 CB -0.6 GPB -0.2 GPBB 0.2 VSS -1.0 VDD -1.0 SETON -1.0 SETOFF -1.0} {
+foreach {net x} {CT -1.0 CB -0.6 GPB -0.2 GPBB 0.2 VSS -1.0 VDD -1.0 SETON 39.0 SETOFF 45.0} {
   set y $tracky($net)
   pin $net metal3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
