@@ -89,14 +89,14 @@ XPS11 G1_LOW_SLOW G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as
 XCPS11 VSS G1_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, with the shorter channel keeps the delay and damps the kick
 XNS11 G1_LOW_SLOW G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPSG1 G1_STAGE1 G1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
-XNSG1 G1_STAGE1 G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
-XCNSG1 VSS G1_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, with the shorter channel keeps the delay and damps the kick
-XPSG2 G1_STAGE2 G1_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow rise, enables late
-XCPSG2 VSS G1_STAGE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, with the shorter channel keeps the delay and damps the kick
+XNSG1 G1_STAGE1 G1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, SETON still rises only once M1 has CB at VSS
+XCNSG1 VSS G1_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load damps the kick
+XPSG2 G1_STAGE2 G1_STAGE1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XNSG1
+XCPSG2 VSS G1_STAGE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load damps the kick
 XNSG2 G1_STAGE2 G1_STAGE1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
 XPSG3 G1_NOT_HIGH_SLOW G1_STAGE2 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
-XNSG3 G1_NOT_HIGH_SLOW G1_STAGE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ slow fall, enables late
-XCNSG3 VSS G1_NOT_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load, with the shorter channel keeps the delay and damps the kick
+XNSG3 G1_NOT_HIGH_SLOW G1_STAGE2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, as XNSG1
+XCNSG3 VSS G1_NOT_HIGH_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load damps the kick
 XPSF1 SETOFF_LOW_SLOW SETOFF VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum into XCPSF1, enables late
 XCPSF1 VSS SETOFF_LOW_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load sets the delay and holds the node against Miller charge
 XNSF1 SETOFF_LOW_SLOW SETOFF VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early
