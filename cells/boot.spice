@@ -25,7 +25,7 @@ XMPB CT GPB MID NW sky130_fd_pr__pfet_g5v0d10v5 w=100 l=0.5 nf=10 ad=14.5 as=17.
 
 * well switch
 XMWA NW GPB VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ ties NW to VDD whenever MPb is on
-XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=40 l=0.5 nf=4 ad=2.9 as=4.35 pd=20.58 ps=30.87 $ NW follows OUT closely through the lift and the drop back to VDD
+XMWB NW GW CT NW sky130_fd_pr__pfet_g5v0d10v5 w=80 l=0.5 nf=8 ad=5.8 as=7.25 pd=41.16 ps=51.45 $ NW follows OUT closely through the lift and the drop back to VDD
 XMPK MID GW VDD NW sky130_fd_pr__pfet_g5v0d10v5 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ holds MID at VDD once MPb is off, against MPb's turn-off kick, until CB lifts
 XRNW VDD NW VSS sky130_fd_pr__res_xhigh_po_0p35 l=88 $ 0.5 Mohm charges NW with VDD's ramp before MWa conducts, 10 uA in doubled
 

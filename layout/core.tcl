@@ -218,7 +218,7 @@ track VDD -20.2 55.0 $x2 2.0
 # The internal nets run only as far as their devices, so each track passes
 # few neighbours. Full-length tracks kicked SETON and SETONB past the rails.
 set k 0
-foreach {net x1 x3} {NW 103.5 159.5 GW 114.0 136.3 GX 124.7 148.7 SETONB 115.0 133.2} {
+foreach {net x1 x3} {NW 102.8 159.5 GW 114.0 136.3 GX 124.7 148.7 SETONB 115.0 133.2} {
   track $net [expr {-22.0 - 0.9 * $k}] $x1 $x3
   incr k
 }
@@ -259,8 +259,8 @@ gate XM2 G2B
 mos XMPA $pmos 86.0 0 10 0.5 10
 mos XMPB $pmos 95.0 0 10 0.5 10
 mos XMPK $pmos 101.5 0 10 0.5 1
-mos XMWA $pmos 104.5 0 10 0.5 1
-mos XMWB $pmos 109.0 0 10 0.5 4
+mos XMWA $pmos 103.6 0 10 0.5 1
+mos XMWB $pmos 108.6 0 10 0.5 8
 ring nwell 80.0 -7.0 113.0 7.0
 tap_strips XMPA 1 0.6 4.4
 tap_strips XMPB 0 0.6 4.4
@@ -279,8 +279,8 @@ gate XMPK GW_G
 sd XMWA 0 NW
 sd XMWA 1 VDD
 gate XMWA GPB
-foreach i {0 2 4} { sd XMWB $i CT }
-foreach i {1 3} { sd XMWB $i NW }
+foreach i {0 2 4 6 8} { sd XMWB $i CT }
+foreach i {1 3 5 7} { sd XMWB $i NW }
 gate_bar XMWB
 gate XMWB GW_G
 tie NW 112.3 -7.0
