@@ -10,7 +10,9 @@ Rddlv vddlv_src vdd_lv 1
 * 16 us: doubled after a ground phase. 17 us: doubled after a 2 ns I1 that
 * follows a ground phase. 18 us: two levels. 19 us: a 2 ns off gap between
 * I1 and I2, which must still double.
-.param te=0.5n h={vdd_lv}
+* Each case ends in the ground hold that the datasheet asks for before OUT
+* is released, because the release itself has benches of its own.
+.param te=0.5n h={vdd_lv} hold=0.7u
 Vi1 i1_src 0 pwl(0 0
 + 12000n 0 '12000n+te' h 12030n h '12030n+te' 0
 + 13000n 0 '13000n+te' h 13030n h '13030n+te' 0
@@ -28,14 +30,14 @@ Vi2 i2_src 0 pwl(0 0
 + 17032n 0 '17032n+te' h 17062n h '17062n+te' 0
 + 19032n 0 '19032n+te' h 19062n h '19062n+te' 0)
 Vi3 i3_src 0 pwl(0 0
-+ 12060n 0 '12060n+te' h 12090n h '12090n+te' 0
-+ 13060n 0 '13060n+te' h 13090n h '13090n+te' 0
-+ 14060n 0 '14060n+te' h 14090n h '14090n+te' 0
-+ 15090n 0 '15090n+te' h 15120n h '15120n+te' 0
-+ 16000n 0 '16000n+te' h 16030n h '16030n+te' 0 16060n 0 '16060n+te' h 16090n h '16090n+te' 0
-+ 17000n 0 '17000n+te' h 17030n h '17030n+te' 0 17062n 0 '17062n+te' h 17092n h '17092n+te' 0
-+ 18030n 0 '18030n+te' h 18060n h '18060n+te' 0
-+ 19062n 0 '19062n+te' h 19092n h '19092n+te' 0)
++ 12060n 0 '12060n+te' h '12060n+hold' h '12060n+hold+te' 0
++ 13060n 0 '13060n+te' h '13060n+hold' h '13060n+hold+te' 0
++ 14060n 0 '14060n+te' h '14060n+hold' h '14060n+hold+te' 0
++ 15090n 0 '15090n+te' h '15090n+hold' h '15090n+hold+te' 0
++ 16000n 0 '16000n+te' h 16030n h '16030n+te' 0 16060n 0 '16060n+te' h '16060n+hold' h '16060n+hold+te' 0
++ 17000n 0 '17000n+te' h 17030n h '17030n+te' 0 17062n 0 '17062n+te' h '17062n+hold' h '17062n+hold+te' 0
++ 18030n 0 '18030n+te' h '18030n+hold' h '18030n+hold+te' 0
++ 19062n 0 '19062n+te' h '19062n+hold' h '19062n+hold+te' 0)
 Ri1 i1_src i1 1k
 Ri2 i2_src i2 1k
 Ri3 i3_src i3 1k

@@ -243,6 +243,19 @@ the item stands in ``signoff/pending``.
        every corner, the last ground width stepped across one 120 ns period;
        rows release_pulse and release_burst. Sequencer bench rule "S3 fell
        after the last pulse with TE still high"; row sequencer_bench.
+   * - DR-29
+     - The worst gate at 5.0 V, 5.434 to 5.443 V at every corner, was XMGK's
+       SETON over CB: SETON was kicked 0.27 V above VDD on the fall by the
+       extracted boot's SETON-GW and SETON-SETONB coupling, while CB dipped
+       0.18 V below VSS.
+     - margin
+     - SETON and SETOFF routed away from the tracks that swing while they are
+       held, a firmer SETON driver, held stack nodes in nov and the level
+       shifters; each stress case ends with the ground hold before OUT is
+       released. Every gate is then 5.2 V or less.
+     - Stress bench ``vg_max_v`` at 5.0 V at every corner, with the device
+       and the nets of its terminals in the post script's report; rows
+       gate_stress and gate_margin.
    * - DR-30
      - With the four Ct units at the centre of a common-centroid array
        shared with the replica, Ct1's OUT plate lies edge to edge with the

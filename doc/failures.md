@@ -312,3 +312,74 @@ four-cycle burst, against the least of 0.55 and 1.58 us found at ff_hot,
 where the smaller Cf gives the largest swing. The test sequencer used to
 drop S3 five periods into its last ground phase; it now holds S3 until TE
 falls.
+
+## SETON kicked above VDD on the fall
+
+The worst gate at 5.0 V, 5.434 to 5.443 V at every corner, was XMGK in boot
+(gate on SETON, drain and body at CB). SETON rose to 5.27 V on the fall at
+ss_hot while CB dipped to -0.18 V. In the extracted boot, SETON ran beside
+GW (9.1 fF) and SETONB (10.1 fF), and GW rises by VDD just after SETON,
+held only by a 1 um PMOS in nov. Moving that one coupling capacitor to VSS
+in the extracted netlist took the figure to 5.288 V, which confirmed the
+cause. The fixes, each from a stress run at 5.0 V, extracted core:
+
+- SETON outermost in boot alone left 5.347 V, because SETOFF's track in
+  fls (4.2 fF) still lifted SETON by 0.17 V. SETON and SETOFF now run only
+  over their own set devices in fls, and the SETON driver in nov is 2 and
+  1 um.
+- Trimming GW's long track raised GPB's lag on the fall from 0.399 to
+  0.420 V, because that track beside GPB helps GPB down with CT. GW keeps
+  its full length.
+- With SETON no longer pulling GW up, GW rose later and the forward bias at
+  ff_hot rose from 0.394 to 0.433 V. XMGU, which lifts GW, went from 2 to
+  4 um and restored it.
+- PMOS gate loads to VDD on the stack nodes of nov's NAND gates raised the
+  figure to 5.34 V, because a node that dips below VSS then puts VDD plus
+  the dip across that load's oxide. NMOS loads are used instead.
+- Reordering the NAND stacks in nov moved the floating-node stress off them,
+  but the new top gate's edges kicked GPAB_PRE 0.21 V over VDD. Wider
+  pull-ups did not help (5.223 V), since their own gates kick the node; a
+  1 by 1 um gate load did.
+
+What remained above 5.2 V was the stress bench's own release: each case
+released OUT 30 ns into ground, OUT then rang to -0.20 to -0.24 V, and every
+gate held at VDD on OUT (the OUT sense, M4, MWb) saw VDD plus that swing
+(5.204 to 5.240 V). That release breaks the ground hold that the datasheet
+now asks for, and the release benches cover it, so each stress case now ends
+with the 0.7 us hold. The gate figure is then 5.187 to 5.198 V. The hold
+also changes how much of one case's ring is left when the next case starts
+a microsecond later, and the MIM figure at the end of the third-level pulse
+moved from 5.0282 to 5.0312 V at ff_hot.
+
+## Fall from the doubled level
+
+The fall was 11.11 ns at ss_hot (extracted) against 12 ns, with 10 ns as the
+aim. The three stages in nov that sense G1 high used 1.5 um channels; at
+minimum length SETON and then M3 follow M1 about 1.2 ns sooner, and the fall
+is 9.47 ns at ss_hot (9.55 ns worst of 40 mismatch samples), with CB's dip
+unchanged at 0.183 V, since SETON still rises after CB has settled. The
+firmer SETON driver alone gave 10.66 ns. Not kept: a G3 driver of 4 um
+instead of 2 (10.49 ns), and M3 and M4 of 60 um each (9.79 ns, but CB's dip
+grew from 0.139 to 0.163 V at 4.0 V, which would take XMGK past 5.2 V).
+
+## Cf over the MIM range: fourth attempt
+
+The analysis splits the excess at ff_hot into the arm's return current
+through the chain (about 12.6 mV) and MPa's turn-off charge with the gap
+before M3 turns on (about 14.3 mV, of which the 0.4 ns gap is about 3 mV).
+MPb doubled to 200 um attacks the first term without adding to MPa's charge:
+Cf before MPa turns off fell from 5.0119 to 5.0093 V, but the wider MPb
+passed more of MPa's turn-off charge on to Cf (14.3 to 16.9 mV), so the
+figure moved only from 5.0282 to 5.0270 V, and GPB's lag on the fall rose
+from 0.386 to 0.418 V. Not kept. No single change in this topology removes
+28 mV, so the row stands as out of reach with its four attempts.
+
+## Forward bias: fourth attempt
+
+MWb went from 40 to 80 um (drawn), so NW follows OUT down faster on the
+fall. GPB's lag over CT fell by 10 to 15 mV to 0.367 to 0.384 V, and VDD
+into NW after a doubled phase from 0.340 to 0.336 V at ff_hot. Energy at tt
+rose from 0.5851 to 0.5867 nJ and the peak fell from 1.867 to 1.864 VDD.
+Kept, but the row is still missed. At ff_hot the comparator's latch drain at
+the strobe (0.371 V) is nearly as high, and no change to the core reaches
+it, so the row stands as out of reach with its four attempts.
