@@ -39,6 +39,14 @@ three levels.
 | doubled | I2 | off | on | off | low | off | VDD (1 + Cf/(Cf + Ctop)) |
 | ground | I3 | on | off | off | high | on | 0 |
 
+OUT floats for receive once every input is low. Hold the last ground phase
+for at least 0.7 us after a single pulse, or 2.0 us after a burst of up to
+four cycles, before you release it: the CMUT's motional arm still rings, and
+a floating OUT would swing below VSS and forward-bias the junctions on OUT.
+The datasheet gives the rule for other loads, and the release benches
+(`benches/release_pulse.sp`, `benches/release_burst.sp`) check it. In test
+mode the sequencer holds S3 until TE falls.
+
 ## Results
 
 The figures below come from `make test` (`signoff run signoff/pulser.toml`)

@@ -380,8 +380,13 @@ MWb and MID's hold device in one ring. The latch's NMOS and the CB-bodied
 NMOS of the GW logic sit in isolated p-wells at CB inside deep n-wells at
 CT, so the deep n-well reaches 9.5 V to the substrate at 5.0 V. M1 has a p+
 guard to VSS, M2 an n+ guard to VDD, and M4 and M3 share MID in one
-interleaved finger row. Keep the divider's TAP wiring away from M1's guard
-ring, since the fall's return current flows through M1.
+interleaved finger row. SETON and SETONB run on the outermost tracks of
+boot's gate-signal bus, with an empty track between them and GW, and SETON
+and SETOFF run in fls only over their own set devices, because a held gate
+line beside a line that swings by VDD was kicked past VDD. GW keeps its full
+length beside GPB, which it helps down with CT on the fall. Keep the
+divider's TAP wiring away from M1's guard ring, since the fall's return
+current flows through M1.
 
 | Cell | Area |
 |---|---|
@@ -396,18 +401,21 @@ DRC (KLayout and Magic) has no error and LVS matches for all three cells in
 
 ## Known limits
 
-Two rows of the specification are not met and stand in the sign-off's pending
-list, each after three recorded attempts:
+Two rows of the specification are not met. Each stands in the sign-off's
+pending list as out of reach, printed with its best figure, after four
+recorded attempts and an analysis:
 
-- Cf ends 24 to 28 mV over the MIM's 5.0 V range at the end of a
-  third-level pulse at VDD 5.0 V (5.0283 V worst, ff_hot). The motional arm,
-  rung up by the doubled phase, drives current back through the charging
-  chain, and MPa's turn-off adds its channel charge.
-- A junction forward-biases by 0.39 to 0.40 V against the 0.3 V limit on
+- Cf ends 27 to 31 mV over the MIM's 5.0 V range at the end of a
+  third-level pulse at VDD 5.0 V (5.0312 V worst, ff_hot, stress bench).
+  The motional arm, rung up by the doubled phase, drives current back
+  through the charging chain, and MPa's turn-off adds its channel charge.
+  Halving the chain's resistance doubles MPa's gate charge, so this topology
+  has no single change that removes the excess.
+- A junction forward-biases by 0.37 to 0.38 V against the 0.3 V limit on
   every fall from the doubled level: GPB lags CT while M1 drops CB, into the
-  latch PMOS's n-well. Two smaller cases stand beside it: VDD into NW after
-  the droop of a doubled phase (0.33 to 0.38 V), and the comparator's bias
-  node as EN rises (0.32 V at ss_hot).
+  latch PMOS's n-well. Two smaller cases stand beside it at ff_hot: the
+  comparator's latch drain at the strobe (0.37 V) and VDD into NW after the
+  droop of a doubled phase (0.34 V).
 
 The ground screen's flag is the inverse of CMP_OUT, so a comparator stuck low
 passes that screen; it fails the supply and doubled screens, so the part is
