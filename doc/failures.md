@@ -87,7 +87,7 @@ larger NMOS latch changed it little, and larger latch PMOS stopped the latch
 regenerating within the strobe. The comparator was redesigned with a
 preamplifier and output offset storage (see "Comparator, second design").
 
-## Cf over the MIM range (open after three attempts)
+## Cf over the MIM range (out of reach after four attempts)
 
 Stress bench, 5.0 V: Cf ends 2 to 4 mV over the MIM's 5.0 V range after the
 supply phase, because MPa's channel charge splits between VDD and MID as
@@ -109,9 +109,9 @@ MPa's turn-off adds its share.
    with MID already cut from CT, and that lifted MID 0.97 V above NW before
    the lift (stress bench, tt, test-mode pulse). Reverted, with its layout.
 
-The row stays open in `signoff/pending`. Charging Cf through a path whose
-turn-off charge goes to VDD, or a lower chain resistance against the arm's
-return current, are the next steps.
+The fourth attempt is below. Each attempt has a record of its own in
+`doc/attempts/` (mim_stress_1.md to mim_stress_4.md), which the row's
+out_of_reach names.
 
 ## Reversed Cf after a doubled phase without supply (fixed)
 
@@ -190,9 +190,10 @@ the pulse bench at tt (schematic) GPB's excess over CT fell only from 0.261 V
 to 0.256 and 0.250 V, so it was not kept. The waveforms show why: most of
 GPB's load is MPb's 100 um gate over the switched n-well, and NW itself lags
 OUT by 0.16 V through MWb while M1 drops CB, so GPB is dragged with NW rather
-than left behind on a fixed node. A faster fall of NW (a wider MWb) or a
-slower CB edge are what remain, and the fall row leaves no time for the
-second.
+than left behind on a fixed node. The fourth attempt, a wider MWb, is
+below. Each attempt has a record of its own in `doc/attempts/`
+(well_forward_1.md to well_forward_4.md), which the row's out_of_reach
+names.
 
 ## Comparator, second design
 
