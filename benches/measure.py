@@ -426,24 +426,33 @@ def measure_stress(folder):
     return {figure: worst[figure][0] for figure in order}, notes
 
 
-def main(arguments):
-    if not arguments or arguments[0] not in ("pulse", "stress") or len(arguments) > 2:
-        say("usage: measure.py pulse|stress [DIR]")
+def run_post(script, arguments, kinds, measure, say):
+    """Take KIND [DIR], or [DIR] where there are no kinds, measure the folder and print its figures and notes."""
+    given = 1 if kinds else 0
+    if (kinds and (not arguments or arguments[0] not in kinds)) or len(arguments) > given + 1:
+        say(f"usage: {script} {'|'.join(kinds) + ' ' if kinds else ''}[DIR]")
         return 2
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
+    folder = arguments[given] if len(arguments) > given else os.environ.get("SIGNOFF_DIR")
     if not folder:
         say("error: no folder given and SIGNOFF_DIR is not set")
         return 2
     try:
-        figures, notes = (measure_pulse if arguments[0] == "pulse" else measure_stress)(Path(folder))
+        result = measure(Path(folder), *arguments[:given])
     except (Failure, NetlistError) as problem:
         say(f"error: {problem}")
         return 1
+    figures, notes = result if isinstance(result, tuple) else (result, [])
     for name, value in figures.items():
         show(name, value)
     for note in notes:
         say(note)
     return 0
+
+
+def main(arguments):
+    def measure(folder, kind):
+        return (measure_pulse if kind == "pulse" else measure_stress)(folder)
+    return run_post("measure.py", arguments, ("pulse", "stress"), measure, say)
 
 
 if __name__ == "__main__":

@@ -1,13 +1,12 @@
 #!/usr/bin/env python3
 """OUT's least value after each release to receive."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from measure import Failure, read_data, show
+from measure import Failure, read_data, run_post
 
 NS = 1e-9
 US = 1e-6
@@ -146,21 +145,7 @@ def measure(folder, kind):
 
 
 def main(arguments):
-    if not arguments or arguments[0] not in CYCLES or len(arguments) > 2:
-        say("usage: release.py pulse|burst [DIR]")
-        return 2
-    folder = arguments[1] if len(arguments) > 1 else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        say("error: no folder given and SIGNOFF_DIR is not set")
-        return 2
-    try:
-        figures = measure(Path(folder), arguments[0])
-    except Failure as problem:
-        say(f"error: {problem}")
-        return 1
-    for name, value in figures.items():
-        show(name, value)
-    return 0
+    return run_post("release.py", arguments, tuple(CYCLES), measure, say)
 
 
 if __name__ == "__main__":

@@ -1,14 +1,13 @@
 #!/usr/bin/env python3
 """Test-mode frames read back from TDO."""
 
-import os
 import sys
 from pathlib import Path
 
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from measure import Failure, edges, need, read_data, value_at  # noqa: E402
+from measure import Failure, edges, need, read_data, run_post, value_at  # noqa: E402
 
 COLUMNS = ("te", "tck", "tdo", "cmp_clk", "div_rst", "out", "vdd", "vdd_lv")
 SCREENS = ("supply", "doubled", "ground")
@@ -21,11 +20,6 @@ LEAST_LV = 1.0
 
 def say(text):
     print(f"testmode: {text}", file=sys.stderr, flush=True)
-
-
-def show(name, value):
-    text = str(value) if isinstance(value, (int, np.integer)) else f"{value:.6g}"
-    print(f"{name} = {text}", flush=True)
 
 
 def level(value, supply, what):
@@ -110,21 +104,7 @@ def measure(folder):
 
 
 def main(arguments):
-    if len(arguments) > 1:
-        say("usage: testmode.py [DIR]")
-        return 2
-    folder = arguments[0] if arguments else os.environ.get("SIGNOFF_DIR")
-    if not folder:
-        say("error: no folder given and SIGNOFF_DIR is not set")
-        return 2
-    try:
-        figures = measure(folder)
-    except Failure as problem:
-        say(f"error: {problem}")
-        return 1
-    for name, value in figures.items():
-        show(name, value)
-    return 0
+    return run_post("testmode.py", arguments, (), measure, say)
 
 
 if __name__ == "__main__":

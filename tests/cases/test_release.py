@@ -1,15 +1,10 @@
 """OUT's least value after each release to receive."""
 
-import os
-import subprocess
-import sys
-from pathlib import Path
-
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
-SCRIPT = ROOT / "benches" / "release.py"
+from post_scripts import run_script
+
 NS = 1e-9
 US = 1e-6
 PC = 1e-12
@@ -22,14 +17,7 @@ RING_DOWN = 0.9 * US
 
 
 def run(kind, folder):
-    """Run the post script and split its figures from its other lines."""
-    done = subprocess.run([sys.executable, str(SCRIPT), kind, str(folder)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_script("release.py", kind, folder)
 
 
 def pin(time, windows):

@@ -1,15 +1,12 @@
 """Test-mode frame reading."""
 
-import os
-import subprocess
-import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-ROOT = Path(__file__).resolve().parents[2]
-SCRIPT = ROOT / "benches" / "testmode.py"
+from post_scripts import run_script
+
 NS = 1e-9
 VDD = 4.2
 VDD_LV = 1.8
@@ -76,13 +73,7 @@ def write_run(folder, frames, *, drop=None, tdo_scale=1.0, skip_strobe=False):
 
 
 def run(folder):
-    done = subprocess.run([sys.executable, str(SCRIPT), str(folder)], cwd=ROOT, capture_output=True,
-                          text=True, timeout=60, env=os.environ | {"OPENBLAS_NUM_THREADS": "1"})
-    figures = {}
-    for line in done.stdout.splitlines():
-        name, value = line.split(" = ")
-        figures[name] = float(value)
-    return done, figures
+    return run_script("testmode.py", folder)
 
 
 GOOD = ((0.998, 1.84, 0.004), (1, 1, 1), (0.02, 0.01, 0.005))
