@@ -32,8 +32,8 @@ measure-test: $(PACKAGES)
 layout:
 	$(DRAW)
 
-layout-plot: $(GDS)
-	$(PYTHON_EXE) scripts/plot_layout.py build/layout doc/plots/core_layout.png
+layout-plot: $(GDS) $(PACKAGES)
+	$(PYTHON) scripts/plot_layout.py build/layout doc/plots/core_layout.png
 
 signoff: $(GDS) cosim $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \

@@ -139,7 +139,7 @@ XPAB2 GPAB GPAB_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=6 l=0.5 ad=1.74 as=1.74
 XNAB2 GPAB GPAB_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ MPa turns on over a few ns, so MID's step does not kick GPB above CT
 
 * drive M3
-XPG1 G3_PRE REQ_G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
+XPG1 G3_PRE REQ_G VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.84 l=0.5 ad=0.244 as=0.244 pd=2.26 ps=2.26 $ twice minimum: lifts XCG3_PRE and the G3 driver soon after the ground request ends
 XPG2 G3_PRE GPAB_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 XPG3 G3_PRE SETON_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
 * GPAB_HIGH is on top of the stack for the same reason as SETON_HIGH above.
@@ -150,7 +150,7 @@ XCG3_N1 VSS G3_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 p
 XCG3_N2 VSS G3_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
 XCG3_PRE VSS G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ gate load holds G3_PRE against its inputs' edges
 XPGB1 G3 G3_PRE VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.08 pF rises in 1 ns at ss_hot
-XNGB1 G3 G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.08 pF falls fast
+XNGB1 G3 G3_PRE VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twice the first cut: G3 (0.08 pF) falls soon after G3_PRE rises, so SETOFF and the supply phase start on time
 
 * pulse the latch off
 XPX1 READY_B REQ_D_HOLD VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum
@@ -159,6 +159,8 @@ XPX3 READY_B GPAB_HIGH VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=0.5 ad=0.12
 XREADY_N1 READY_B REQ_D_HOLD READY_N1 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XREADY_N2 READY_N1 SETON_LOW READY_N2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
 XNX3 READY_N2 GPAB_HIGH VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series triple
+XCREADY_N1 VSS READY_N1 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
+XCREADY_N2 VSS READY_N2 VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ gate load holds the stack node while its neighbours are off
 XPXL1 READY_LATE_SLOW READY_B VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ sets the pulse width with CXL
 XCXL VSS READY_LATE_SLOW VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gate load, swamps XPXL1's kick from READY_B
 XNXL1 READY_LATE_SLOW READY_B VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=0.5 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, disables early

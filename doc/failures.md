@@ -384,3 +384,23 @@ rose from 0.5851 to 0.5867 nJ and the peak fell from 1.867 to 1.864 VDD.
 Kept, but the row is still missed. At ff_hot the comparator's latch drain at
 the strobe (0.371 V) is nearly as high, and no change to the core reaches
 it, so the row stands as out of reach with its four attempts.
+
+## Supply strobe slipped under 0.99 at ss_hot
+
+After the margins work the test-mode supply screen read 0.98956 x VDD at
+ss_hot against 0.99 (it was 0.9907). Cause: the hold loads added to nov
+(the gate load on G3_PRE and the held GPAB stack and READY_S_B nodes) slowed
+the ground-to-supply chain, S1 to REQ_G to G3_PRE to G3 to SETOFF to
+READY_S_B to GPAB to MPa: G3_PRE rose 0.39 ns later and GPAB_PRE 0.58 ns
+later, and OUT crossed mid-rise 0.51 ns later, so it had less time to settle
+before the strobe. Reverting the wider MWb, the minimum-length G1 sense or
+the sequencer change moved nothing; reverting the nov loads gave 0.99086.
+Tried (strobe at ss_hot, schematic nov, extracted core): XPG1 0.42 to 0.84
+um, 0.99022; that and the G3 pull-down XNGB1 1 to 2 um, 0.99080; XPG1 and
+a GPAB stack of 1.5 um, 0.99031; all three, 0.99088. The second was the
+smallest change that met the row, but the faster G3 fall kicked READY_N2,
+a stack node of XNX3, and its gate figure rose to 5.207 V at tt. Fix: XPG1
+0.84 um and XNGB1 2 um, and gate loads (nfet 2/1 um) on READY_N1 and
+READY_N2 as already on GPAB's stack. Strobe 0.99080 at ss_hot, worst gate
+5.198 V (ff_hot), fall 9.52 ns at ss_hot, from `signoff sim` of the stress,
+test-mode and pulse benches at each corner without mismatch samples.
