@@ -252,7 +252,9 @@ the item stands in ``signoff/pending``.
      - SETON and SETOFF routed away from the tracks that swing while they are
        held, a firmer SETON driver, held stack nodes in nov and the level
        shifters; each stress case ends with the ground hold before OUT is
-       released. Every gate is then 5.2 V or less.
+       released. Every gate is then 5.2 V or less. The held nodes slowed the
+       ground-to-supply chain, so G3's drivers in nov are wider and the
+       supply screen's strobe keeps 0.99 x VDD at ss_hot.
      - Stress bench ``vg_max_v`` at 5.0 V at every corner, with the device
        and the nets of its terminals in the post script's report; rows
        gate_stress and gate_margin.

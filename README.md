@@ -66,40 +66,44 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 | three reference pulses give supply, doubled and ground levels (1 = all right) | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | three reference pulses give supply, doubled and ground levels at every corner | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | first pulse after the supplies ramp up from zero: floating shifter and well start right | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| doubled peak over VDD on the reference shape, least of three pulses | >= 1.8 x VDD | 1.852 x VDD | yes | ff_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest gate-to-any-terminal voltage of any device through three pulses at 5.0 V | <= 5.5 V | 5.443 V | yes | ss_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest drain-source, junction or well voltage of any device through three pulses at 5.0 V | <= 10.5 V | 9.41 V | yes | ss_cold vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| doubling step, 10 to 90 %, slowest of three pulses | <= 8 ns | 1.708 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| stretch: doubling step, 10 to 90 % | <= 5 (stretch) ns | 1.708 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 11.11 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.877 x VDD | yes | ss_cold sample 30 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubled peak over VDD on the reference shape, least of three pulses | >= 1.8 x VDD | 1.85 x VDD | yes | ff_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest gate-to-any-terminal voltage of any device through three pulses at 5.0 V | <= 5.5 V | 5.198 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest drain-source, junction or well voltage of any device through three pulses at 5.0 V | <= 10.5 V | 9.398 V | yes | ss_cold vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubling step, 10 to 90 %, slowest of three pulses | <= 8 ns | 1.694 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: doubling step, 10 to 90 % | <= 5 (stretch) ns | 1.694 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 9.515 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.875 x VDD | yes | ss_cold sample 5 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | wrong states of the floating shifter's outputs over three pulses | <= 0  | 0  | yes | ss_cold sample 1 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | output-referred trip point of the supply-level screen against its setting | >= -3 and <= 3 % | -1.815 % | yes | ss_cold sample 7 | schematic | signoff run signoff/pulser.toml |
 | output-referred trip point of the doubled-level screen against its setting | >= -3 and <= 3 % | -1.068 % | yes | ss_cold sample 1 | schematic | signoff run signoff/pulser.toml |
 | output-referred trip point of the ground screen, set at 0.1 x VDD | >= 0.05 and <= 0.15 x VDD | 0.0922 x VDD | yes | tt sample 7 | schematic | signoff run signoff/pulser.toml |
-| energy from both supplies per reference pulse | <= 0.6 nJ | 0.5857 nJ | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.3353 uA | yes | ff_hot temp=70 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| model's doubled peak against the transistors' at the same corner | >= -2 and <= 2 % | -0.2919 % | yes | ss_cold | model against boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| energy from both supplies per reference pulse | <= 0.6 nJ | 0.5868 nJ | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.3354 uA | yes | ff_hot temp=70 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| model's doubled peak against the transistors' at the same corner | >= -2 and <= 2 % | -0.3166 % | yes | ss_hot | model against boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | failed checks of the self-checking bench against the sequencer's model | <= 0  | 0  | yes | tt | RTL in Icarus | signoff run signoff/pulser.toml |
 | unknown output values after reset in Icarus | <= 0  | 0  | yes | tt | RTL in Icarus | signoff run signoff/pulser.toml |
 | violations after detailed routing in the kit's stock OpenROAD flow | <= 0  | 0  | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
-| worst setup slack at the slow corner, 100 MHz, 5 % derate | >= 0 ns | 0.9373 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
-| worst hold slack at the slow corner, 5 % derate | >= 0 ns | 0.1786 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
-| worst setup slack at the fast corner, 100 MHz, 5 % derate | >= 0 ns | 2.255 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
-| worst hold slack at the fast corner, 5 % derate | >= 0 ns | 0.0989 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
-| largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.028 V | no | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3989 V | no | ss_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1833 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| supply phase at OUT (0.5 VDD up to the lift's 1.5 VDD crossing) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 28.82 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| doubled phase at OUT (1.5 VDD up to 1.5 VDD down) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 29.37 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| worst setup slack at the slow corner, 100 MHz, 5 % derate | >= 0 ns | 0.9556 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
+| worst hold slack at the slow corner, 5 % derate | >= 0 ns | 0.3063 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
+| worst setup slack at the fast corner, 100 MHz, 5 % derate | >= 0 ns | 2.264 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
+| worst hold slack at the fast corner, 5 % derate | >= 0 ns | 0.1451 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
+| largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.031 V | no | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3833 V | no | ss_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1832 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest gate-to-any-terminal voltage of any device at 5.0 V, with each case's last ground phase held as the datasheet asks: 0.3 V of margin to the rating | <= 5.2 V | 5.198 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| fall from the doubled level (90 % of the peak) to 10 % of the peak, with 2 ns of margin to the specification's 12 ns | <= 10 ns | 9.515 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| supply phase at OUT (0.5 VDD up to the lift's 1.5 VDD crossing) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 28.84 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubled phase at OUT (1.5 VDD up to 1.5 VDD down) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 29.58 ns | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | supply-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.815 % | yes | ss_cold vdd=5.0 sample 7 | schematic | signoff run signoff/pulser.toml |
 | doubled-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.068 % | yes | ss_cold vdd=5.0 sample 1 | schematic | signoff run signoff/pulser.toml |
 | ground screen's trip point at 5.0 V, VDD_LV 1.62 V | >= 0.05 and <= 0.15 x VDD | 0.0922 x VDD | yes | ss_cold vdd=5.0 sample 7 | schematic | signoff run signoff/pulser.toml |
-| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.3353 uA | yes | ff_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.3354 uA | yes | ff_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | pass flags read from TDO in the first test frame after an I1-only pulse, whole pulser with the sequencer in Icarus (3 = all right for a good part) | >= 3  | 3  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 | second test frame with the doubled screen's reference at k_nom x 2.0 VDD, above any good level (1 = its flag reads fail) | >= 1  | 1  | yes | tt | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| OUT over VDD at the supply screen's strobe in the first test frame, on the TCK edge where S1 falls | >= 0.99 x VDD | 0.9907 x VDD | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest OUT over VDD while DIV_RST is high in either test frame | <= 0.1 x VDD | 0.005286 x VDD | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT over VDD at the supply screen's strobe in the first test frame, on the TCK edge where S1 falls | >= 0.99 x VDD | 0.9908 x VDD | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest OUT over VDD while DIV_RST is high in either test frame | <= 0.1 x VDD | 0.005273 x VDD | yes | ss_hot | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT's least value as it floats for receive after one reference pulse whose ground phase is held at least 0.7 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.2266 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT's least value as it floats for receive after a 4-cycle burst whose last ground phase is held at least 2.0 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.1847 V | yes | ff_hot vdd=5.0 | boot, fls, ostack extracted, rest schematic | signoff run signoff/pulser.toml |
 
 <!-- results end -->
 

@@ -145,27 +145,29 @@ run of commit 8d0b96b.
 
 | Characteristic | Min | Typ (tt) | Max | Unit | Corners, samples | From |
 |---|---|---|---|---|---|---|
-| Doubled peak, least of three pulses | 1.852 | 1.866 | 1.878 | x VDD | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Supply level at the end of T1 | 0.9923 | 0.9984 | 0.9984 | x VDD | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Ground level 30 ns into ground | 0.002551 | 0.002555 | 0.007946 | x VDD | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Doubling step, 10 to 90 % | 1.265 | 1.333 | 1.708 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Fall from the doubled level to 10 % | 7.574 | 8.225 | 11.11 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Delay from I1 to OUT rising | 7.783 | 8.834 | 12.27 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Delay from I2 to the lift | 7.684 | 8.29 | 11.1 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Delay from I3 to the fall | 7.779 | 8.456 | 10.46 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Supply phase at OUT (T1 = 30 ns) | 28.82 | 29.45 | 30.11 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Doubled phase at OUT (T2 = 30 ns) | 29.37 | 30.19 | 30.25 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Supply energy per reference pulse | 0.4968 | 0.5857 | 0.6738 | nJ | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
-| Largest gate voltage of any device, VDD 5.0 V | 5.434 | 5.434 | 5.443 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
-| Largest junction or drain-source voltage, VDD 5.0 V | 9.287 | 9.354 | 9.41 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
-| Largest voltage across a MIM capacitor, VDD 5.0 V | 5.025 | 5.026 | 5.028 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
-| Largest forward bias of any junction, VDD 5.0 V | 0.388 | 0.3915 | 0.3989 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
-| CB below VSS, VDD 5.0 V | 0.1717 | 0.1768 | 0.1833 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
-| Idle current from both supplies, 70 C | 0.006602 | 0.0398 | 0.3353 | uA | 4 corners | boot, fls, ostack extracted, rest schematic |
+| Doubled peak, least of three pulses | 1.85 | 1.864 | 1.876 | x VDD | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Supply level at the end of T1 | 0.9922 | 0.9984 | 0.9984 | x VDD | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Ground level 30 ns into ground | 0.002441 | 0.002593 | 0.005568 | x VDD | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Doubling step, 10 to 90 % | 1.247 | 1.321 | 1.694 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Fall from the doubled level to 10 % | 6.504 | 7.07 | 9.515 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Delay from I1 to OUT rising | 7.842 | 8.876 | 12.32 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Delay from I2 to the lift | 7.71 | 8.352 | 11.16 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Delay from I3 to the fall | 8.115 | 8.4 | 10.75 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Supply phase at OUT (T1 = 30 ns) | 28.84 | 29.48 | 29.86 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Doubled phase at OUT (T2 = 30 ns) | 29.58 | 30.05 | 30.41 | ns | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Supply energy per reference pulse | 0.4973 | 0.5868 | 0.6757 | nJ | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Charge from VDD per reference pulse | 124.5 | 130.6 | 135 | pC | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Peak current from VDD in a reference pulse | 8.865 | 12.75 | 14.65 | mA | 4 corners, 40 samples | boot, fls, ostack extracted, rest schematic |
+| Largest gate voltage of any device, VDD 5.0 V | 5.183 | 5.188 | 5.198 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
+| Largest junction or drain-source voltage, VDD 5.0 V | 9.27 | 9.341 | 9.398 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
+| Largest voltage across a MIM capacitor, VDD 5.0 V | 5.027 | 5.029 | 5.031 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
+| Largest forward bias of any junction, VDD 5.0 V | 0.3665 | 0.372 | 0.3833 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
+| CB below VSS, VDD 5.0 V | 0.1714 | 0.1767 | 0.1832 | V | 4 corners | boot, fls, ostack extracted, rest schematic |
+| Idle current from both supplies, 70 C | 0.00681 | 0.03998 | 0.3354 | uA | 4 corners | boot, fls, ostack extracted, rest schematic |
 | Supply screen's trip error | -1.815 | -0.5693 (median of 20) | 0.4275 | % | 80 samples | schematic (tdiv, cmp) |
 | Doubled screen's trip error | -1.068 | -0.5692 (median of 20) | 0.4275 | % | 80 samples | schematic (tdiv, cmp) |
 | Ground screen's trip point | 0.0922 | 0.09719 (median of 20) | 0.1072 | x VDD | 80 samples | schematic (tdiv, cmp) |
-| Model's doubled peak against the transistors' | -0.2919 | -0.2759 | -0.2541 | % | 4 corners | model against extracted core |
+| Model's doubled peak against the transistors' | -0.3166 | -0.2836 | -0.2661 | % | 4 corners | model against extracted core |
 | Right flags of a good part in test mode | 3 | 3 | 3 | of 3 | 4 corners | boot, fls, ostack extracted, rest schematic |
 
 Made by `make datasheet` (`scripts/datasheet_tables.py`) from the run folder of `signoff run signoff/pulser.toml` in `make test`.
@@ -178,6 +180,32 @@ The stress bench names the device and terminals behind each stress figure.
 Each is the worst over the whole stress sequence at 5.0 V.
 
 <!-- stress: generated by scripts/datasheet_tables.py from a signoff run folder -->
+
+| Corner, VDD 5.0 V | Figure | Value | Device (terminals: nets) | Time |
+|---|---|---|---|---|
+| tt | Gate to any terminal | 5.188 V | xdut.xboot.x39 (g-d: xdut.g2b to xdut.xboot.gx) | 18034.8 ns |
+| tt | Junction or drain-source | 9.341 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19041.3 ns |
+| tt | Across a MIM | 5.029 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15093.1 ns |
+| tt | Forward bias | 0.372 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12069.1 ns |
+| tt | CB below VSS | 0.1767 V | cb (0-cb: 0 to cb) | 18034.5 ns |
+| ss_cold | Gate to any terminal | 5.183 V | xdut.xboot.x39 (g-d: xdut.g2b to xdut.xboot.gx) | 18035.3 ns |
+| ss_cold | Junction or drain-source | 9.398 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19041.6 ns |
+| ss_cold | Across a MIM | 5.027 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15093.5 ns |
+| ss_cold | Forward bias | 0.3665 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12069.9 ns |
+| ss_cold | CB below VSS | 0.1714 V | cb (0-cb: 0 to cb) | 18034.8 ns |
+| ss_hot | Gate to any terminal | 5.195 V | xdut.xboot.x15 (g-d: xdut.seton to xdut.cb) | 18035.0 ns |
+| ss_hot | Junction or drain-source | 9.389 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19043.2 ns |
+| ss_hot | Across a MIM | 5.029 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15093.9 ns |
+| ss_hot | Forward bias | 0.3833 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12070.8 ns |
+| ss_hot | CB below VSS | 0.1831 V | cb (0-cb: 0 to cb) | 18035.5 ns |
+| ff_hot | Gate to any terminal | 5.198 V | xdut.xls_g.xmp1 (g-s: xdut.xls_g.y to vdd) | 20190.5 ns |
+| ff_hot | Junction or drain-source | 9.27 V | xdut.xnov.xsn (d-b: out to 0) | 19041.6 ns |
+| ff_hot | Across a MIM | 5.031 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15093.0 ns |
+| ff_hot | Forward bias | 0.3766 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12068.6 ns |
+| ff_hot | CB below VSS | 0.1832 V | cb (0-cb: 0 to cb) | 18034.4 ns |
+
+From the stress bench's post script (`benches/measure.py stress`) in the run folder of `signoff run signoff/pulser.toml`; boot, fls and ostack extracted (devices named x0, x1 and so on by Magic), the rest schematic. Made by `make datasheet`.
+
 <!-- stress end -->
 
 ## Supply and decoupling
@@ -195,6 +223,16 @@ the decoupling for a 50 mV droop (1 % of 5.0 V). The doubled peak follows
 VDD at the end of T1, so a droop of dV lowers the peak by about 1.87 dV.
 
 <!-- decoupling: generated by scripts/datasheet_tables.py from a signoff run folder -->
+
+| Elements firing together | Charge from VDD per pulse | Peak current | Decoupling for 50 mV of droop |
+|---|---|---|---|
+| 1 | 0.135 nC | 0.01465 A | 2.699 nF |
+| 16 | 2.159 nC | 0.2343 A | 43.19 nF |
+| 64 | 8.638 nC | 0.9373 A | 172.8 nF |
+| 256 | 34.55 nC | 3.749 A | 691 nF |
+
+Charge per element 135 pC (ff_hot, the largest of the corners), peak current 14.65 mA (the largest of the corners), from the pulse bench in the run folder of `signoff run signoff/pulser.toml` (boot, fls, ostack extracted, rest schematic). Made by `make datasheet` (`scripts/datasheet_tables.py`).
+
 <!-- decoupling end -->
 
 ## Test mode
@@ -405,8 +443,8 @@ Two rows of the specification are not met. Each stands in the sign-off's
 pending list as out of reach, printed with its best figure, after four
 recorded attempts and an analysis:
 
-- Cf ends 27 to 31 mV over the MIM's 5.0 V range at the end of a
-  third-level pulse at VDD 5.0 V (5.0312 V worst, ff_hot, stress bench).
+- Cf ends 27 to 32 mV over the MIM's 5.0 V range at the end of a
+  third-level pulse at VDD 5.0 V (5.0315 V worst, ff_hot, stress bench).
   The motional arm, rung up by the doubled phase, drives current back
   through the charging chain, and MPa's turn-off adds its channel charge.
   Halving the chain's resistance doubles MPa's gate charge, so this topology
