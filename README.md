@@ -50,7 +50,7 @@ mode the sequencer holds S3 until TE falls.
 ## Results
 
 The figures below come from `make test` (`signoff run signoff/pulser.toml`)
-in the clean-clone CI run of commit 8d0b96b. Benches that simulate the whole pulser use the drawn
+in the clean-clone CI run of commit 4fa9b0f. Benches that simulate the whole pulser use the drawn
 core (boot, fls and ostack) extracted by Magic with capacitance only, and the
 schematic of the other blocks (junction areas and estimated wire loads). The
 trip bench simulates the divider and comparator from their schematics. The
@@ -209,26 +209,30 @@ it after the sign-off.
 
 ## CI time
 
-Run times of `bash .ci/run` on a clean clone of commit 8d0b96b with an empty
-HOME, on an 8-core machine, one thread per ngspice run: 899 s of wall time,
-of which `signoff run signoff/pulser.toml` took 858 s (spec 826 s, faults
-32 s) and `signoff run signoff/core.toml` about 20 s. Seconds a run are the
-mean of one run's deck and log file times in that CI run, with all eight
-cores busy.
+Run times of `bash .ci/run` on a clean clone of commit 4fa9b0f with an empty
+HOME, on an 8-core machine, one thread per ngspice run: 1123 s of wall time,
+of which `signoff run signoff/pulser.toml` took about 1083 s (spec 1050 s,
+faults 33 s) and `signoff run signoff/core.toml` about 16 s. Seconds a run
+are the mean of one run's deck and log file times in that CI run, with all
+eight cores busy.
 
 | Configuration or fault | Bench | Runs | Seconds a run | Run seconds |
 |---|---|---|---|---|
-| pulser | pulse (4 corners, 40 mismatch samples at ss_cold) | 44 | 29 | 1275 |
-| pulser | stress (4 corners at 5.0 V) | 4 | 84 | 336 |
-| pulser | trip (4 corners and 2 at 5.0 V, 20 samples each) | 120 | 30 | 3572 |
+| pulser | pulse (4 corners, 40 mismatch samples at ss_cold) | 44 | 27 | 1200 |
+| pulser | stress (4 corners at 5.0 V) | 4 | 84 | 337 |
+| pulser | trip (4 corners and 2 at 5.0 V, 20 samples each) | 120 | 26 | 3161 |
 | pulser | idle (4 corners, and 70 C) | 8 | 8 | 66 |
-| pulser | model (block benches, model and pulse deck, 4 corners) | 4 | 89 | 355 |
-| pulser | testmode (whole pulser with the sequencer, 4 corners) | 4 | 106 | 423 |
+| pulser | model (block benches, model and pulse deck, 4 corners) | 4 | 90 | 358 |
+| pulser | testmode (whole pulser with the sequencer, 4 corners) | 4 | 120 | 481 |
+| pulser | release_pulse (4 corners at 5.0 V) | 4 | 167 | 667 |
+| pulser | release_burst (4 corners at 5.0 V) | 4 | 265 | 1061 |
 | pulser | seq (Icarus testbench and reset test) | 1 | 3 | 3 |
-| pulser | flow (stock OpenROAD flow and timing at two corners) | 1 | 99 | 99 |
-| faults | well_gates_swapped, model_mpa_one_finger (pulse at tt after `make layout`), seq_reset_opens_with_s1 (seq) | 3 | | 32 (check time) |
-| core | DRC, LVS, extraction and three block benches at 3 corners; fault latch_well_in_substrate | | | about 20 |
+| pulser | flow (stock OpenROAD flow and timing at two corners) | 1 | 102 | 102 |
+| faults | well_gates_swapped, model_mpa_one_finger (pulse at tt after `make layout`), seq_reset_opens_with_s1 (seq) | 3 | | 33 (check time) |
+| core | DRC, LVS, extraction and three block benches at 3 corners; fault latch_well_in_substrate | | | about 16 |
 
-The sum, about 6,200 CPU-seconds, is 43 % of the 14,400 that 8 cores give in
-30 minutes. The flow and the test-mode runs are the longest single runs, so
-they set the tail of the wall time.
+The sum, about 7,500 CPU-seconds, is 52 % of the 14,400 that 8 cores give in
+30 minutes; on 2 cores it is about 63 minutes of wall time. The release
+burst runs are the longest single runs (a 4-cycle burst at each of the
+stepped release phases, each after its 2 us hold), so they set the tail of
+the wall time.
