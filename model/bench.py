@@ -232,10 +232,10 @@ def flying_capacitor(folder):
 def load_on_out(folder, cells):
     """OUT's load without Cf, CB's bottom plate, the latch's charge and the doubled-phase leakage."""
     (folder / "open.spice").write_text(netlist.without_flying_capacitor(cells, ["boot", "fls"]))
-    found = values(run_block("load", folder, [folder / "open.spice"]), ["ctop_low_pf", "ctop_high_pf", "latch_pc", "cbot_pf", "leak_ua"])
+    found = values(run_block("load", folder, [folder / "open.spice"]), ["ctop_low_pf", "ctop_high_pf", "latch_pc", "cbot_pf", "leak_ua", "leak_us"])
     wiring = netlist.capacitance_on(netlist.subcircuits(TOP.read_text()), "pulser", "out")
     return (found["ctop_low_pf"] * 1e-12, found["ctop_high_pf"] * 1e-12, wiring, found["cbot_pf"] * 1e-12,
-            found["latch_pc"] * 1e-12, found["leak_ua"] * 1e-6)
+            found["latch_pc"] * 1e-12, found["leak_ua"] * 1e-6, found["leak_us"] * 1e-6)
 
 
 def divider(folder):
@@ -250,12 +250,12 @@ def noise(folder):
 
 def parameters(folder, vdd):
     cf, cells = flying_capacitor(folder)
-    ctop_low, ctop_high, wiring, cbot, latch, leak = load_on_out(folder, cells)
+    ctop_low, ctop_high, wiring, cbot, latch, leak, conductance = load_on_out(folder, cells)
     tables = switches(folder, vdd)
     edges, drive_energy, idle_power = drive(folder, vdd)
     k, tap, refs = divider(folder)
     return Parameters(vdd=vdd, cf=cf, ctop_low=ctop_low, ctop_high=ctop_high, c_wiring=wiring, cbot=cbot,
-                      latch_charge=latch, leak=leak, edges=edges, drive_energy=drive_energy, idle_power=idle_power,
+                      latch_charge=latch, leak=leak, leak_conductance=conductance, edges=edges, drive_energy=drive_energy, idle_power=idle_power,
                       divider_k=k, tap_injection=tap, refs_injection=refs, noise=noise(folder), **tables)
 
 
@@ -283,6 +283,8 @@ def show_parameters(found):
     show("r_stack_ohm", found.on_resistance("stack"))
     show("divider_k", found.divider_k)
     show("noise_uv", found.noise * 1e6)
+    show("leak_ua", found.leak * 1e6)
+    show("leak_us", found.leak_conductance * 1e6)
 
 
 def main(arguments):

@@ -118,6 +118,7 @@ class Parameters:
     tap_injection: float = 0.0
     refs_injection: float = 0.0
     noise: float = 0.0
+    leak_conductance: float = 0.0
 
     def check(self, vdd):
         """Refuse parameters that are garbled or do not reach the asked supply."""
@@ -125,10 +126,12 @@ class Parameters:
             value = getattr(self, name)
             if not (math.isfinite(value) and 0 < value < 1e-9):
                 raise ModelError(f"{name} = {value!r} F is not a capacitance of this circuit")
-        for name in ("c_wiring", "latch_charge", "leak", "drive_energy", "idle_power", "noise"):
+        for name in ("c_wiring", "latch_charge", "drive_energy", "idle_power", "noise", "leak_conductance"):
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ModelError(f"{name} = {value!r} is negative or not finite")
+        if not math.isfinite(self.leak):
+            raise ModelError(f"leak = {self.leak!r} is not finite")
         if not (math.isfinite(self.divider_k) and 0 < self.divider_k < 1):
             raise ModelError(f"divider_k = {self.divider_k!r} is not a divider ratio")
         missing = sorted(set(EDGES) - set(self.edges))
@@ -277,9 +280,11 @@ class Circuit:
         i_keeper = max(p.keeper(v_out, v_cb), 0.0) if self.inside(time, self.keeper_windows) else 0.0
 
         # Latch charge and leakage through the doubled phase
+        # NW's and GPB's resistors lead from OUT's side back to VDD, so the
+        # leakage falls as the level droops.
         doubled = self.inside(time, self.doubled_windows)
         latch = p.latch_charge / vdd if doubled else 0.0
-        leak = p.leak if doubled else 0.0
+        leak = max(p.leak + p.leak_conductance * (v_out - vdd), 0.0) if doubled else 0.0
 
         # Charge balance at OUT and CB
         c_out, cf = self.c_out(v_out), p.cf

@@ -5,9 +5,9 @@ Vlv vdd_lv 0 {vdd_lv}
 
 * OUT and CB as the lift moves them, Cf taken out of boot and fls
 * The latch's supply is a source of its own, so its charge is read apart.
-.param lift=0.88 v1={vdd} v2={vdd*(1+lift)}
-Vout out 0 pwl(0 0 10n 0 20n 'v1' 40n 'v1' 42n 'v2')
-Vlatch ct_latch 0 pwl(0 0 10n 0 20n 'v1' 40n 'v1' 42n 'v2')
+.param lift=0.88 v1={vdd} v2={vdd*(1+lift)} v3={vdd*1.4}
+Vout out 0 pwl(0 0 10n 0 20n 'v1' 40n 'v1' 42n 'v2' 70n 'v2' 72n 'v3')
+Vlatch ct_latch 0 pwl(0 0 10n 0 20n 'v1' 40n 'v1' 42n 'v2' 70n 'v2' 72n 'v3')
 Vcb cb 0 pwl(0 0 40n 0 42n {vdd})
 
 * gates in the order nov makes them
@@ -34,7 +34,7 @@ Cvref vref 0 20p
 .option method=gear
 .control
 set num_threads=1
-tran 0.01n 70n
+tran 0.01n 95n
 meas tran q_t1 integ i(vout) from=5n to=20.9n
 meas tran q_lift integ i(vout) from=38n to=50n
 meas tran q_latch integ i(vlatch) from=25n to=50n
@@ -42,6 +42,9 @@ meas tran q_setoff integ i(vout) from=25n to=38n
 meas tran q_cb integ i(vcb) from=38n to=50n
 meas tran i_out avg i(vout) from=60n to=70n
 meas tran i_latch avg i(vlatch) from=60n to=70n
+meas tran i_out_low avg i(vout) from=85n to=95n
+meas tran i_latch_low avg i(vlatch) from=85n to=95n
+meas tran v_3 find v(out) at=90n
 meas tran v_1 find v(out) at=30n
 meas tran v_2 find v(out) at=50n
 meas tran cb_2 find v(cb) at=50n
@@ -54,7 +57,14 @@ let ctop_low_pf = -1e12*q_t1/v_1
 let ctop_high_pf = -1e12*(q_lift - i_out*8n)/(v_2 - v_1)
 let latch_pc = -1e12*(q_latch + q_setoff + q_lift - i_latch*19n - i_out*8n) - ctop_high_pf*(v_2 - v_1)
 let cbot_pf = -1e12*q_cb/cb_2
-let leak_ua = -1e6*(i_out + i_latch)
-print ctop_low_pf ctop_high_pf latch_pc cbot_pf leak_ua
+
+* split the leakage into a conductance from OUT to VDD and a rest
+* NW's and GPB's resistors carry most of it, so the doubled level droops
+* towards VDD rather than along a line.
+let leak_high_ua = -1e6*(i_out + i_latch)
+let leak_low_ua = -1e6*(i_out_low + i_latch_low)
+let leak_us = (leak_high_ua - leak_low_ua)/(v_2 - v_3)
+let leak_ua = leak_high_ua - leak_us*(v_2 - v_1)
+print ctop_low_pf ctop_high_pf latch_pc cbot_pf leak_ua leak_us leak_high_ua leak_low_ua
 .endc
 .end

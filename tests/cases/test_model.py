@@ -90,6 +90,16 @@ def test_motional_arm_droops_the_doubled_level():
     assert quiet["doubled"] == pytest.approx(quiet["peak"], abs=1e-3)
 
 
+def test_leak_conductance_droops_towards_the_supply():
+    # CB is held by M2, so OUT decays to VDD through the conductance on Cf + Ctop
+    conductance, t2 = 5e-6, 1000 * NS
+    found = levels(parameters(leak_conductance=conductance), VDD, 60 * NS, t2, NO_ARM)
+    tau = 22.5e-12 / conductance
+    expected = 1 + (found["peak"] - 1) * math.exp(-(t2 - 5 * NS) / tau)
+    assert found["doubled"] == pytest.approx(expected, abs=0.005)
+    assert found["doubled"] < found["peak"] - 0.1
+
+
 def test_reference_reports_the_least_peak_of_three():
     found, _ = reference(parameters(), count=3)
     assert found["peak"] == pytest.approx(1 + 20 / 22.5, abs=0.02)
@@ -98,7 +108,7 @@ def test_reference_reports_the_least_peak_of_three():
 
 
 @pytest.mark.parametrize("change", [
-    {"cf": -20e-12}, {"cf": float("nan")}, {"ctop_high": 0.0}, {"leak": -1e-6}, {"divider_k": 1.5},
+    {"cf": -20e-12}, {"cf": float("nan")}, {"ctop_high": 0.0}, {"leak": float("nan")}, {"leak_conductance": -1e-6}, {"divider_k": 1.5},
 ])
 def test_garbled_parameter_fails(change):
     with pytest.raises(ModelError):
