@@ -11,8 +11,6 @@ XCB3 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cb unit
 XCB4 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cb unit
 XCB5 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cb unit
 XCB6 TAP VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ Cb unit
-CPT1 OUT VSS 20f $ estimate, XCT1 bottom plate to substrate
-CPT2 TAP VSS 20f $ estimate, XCT2 bottom plate to substrate
 
 * divider reset
 XMT TAP DIV_RST VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, least injection; low threshold to match XMS
@@ -27,7 +25,6 @@ XRB3 REFS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ copy of Cb
 XRB4 REFS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ copy of Cb
 XRB5 REFS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ copy of Cb
 XRB6 REFS VSS sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ copy of Cb
-CPR2 REFS VSS 20f $ estimate, XRT2 bottom plate to substrate
 
 * replica sampling
 * A standard-threshold switch passing 0.66 V from a 1.62 V gate is nearly off
