@@ -4,8 +4,9 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 PACKAGES := $(VENV)/.installed
-GDS := build/layout/boot.gds build/layout/fls.gds build/layout/ostack.gds
-DRAW = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/core.tcl
+CORE_GDS := build/layout/boot.gds build/layout/fls.gds build/layout/ostack.gds
+GDS := $(CORE_GDS) build/layout/tdiv.gds build/layout/cmp.gds
+DRAW = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The sign-off benches run python3 from PATH, so the project's environment goes first.
 SIGNOFF_PATH = PATH="$(abspath $(VENV)/bin):$$PATH"
 
@@ -18,9 +19,12 @@ $(PACKAGES): requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Drawn core, once for the targets that need it
-$(GDS) &: layout/core.tcl
-	$(DRAW)
+# Drawn core and test channel, once for the targets that need them
+$(CORE_GDS) &: layout/core.tcl layout/procs.tcl
+	$(DRAW) layout/core.tcl
+
+build/layout/%.gds: layout/%.tcl layout/procs.tcl
+	$(DRAW) $<
 
 pulse: $(GDS) $(PACKAGES)
 	$(SIGNOFF_PATH) signoff sim signoff/pulser.toml pulse --corner tt
@@ -30,10 +34,10 @@ measure-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests/cases
 
 layout:
-	$(DRAW)
+	for script in core tdiv cmp; do $(DRAW) layout/$$script.tcl || exit 1; done
 
 layout-plot: $(GDS) $(PACKAGES)
-	$(PYTHON) scripts/plot_layout.py build/layout doc/plots/core_layout.png
+	$(PYTHON) scripts/plot_layout.py build/layout doc/plots/layout.png
 
 signoff: $(GDS) cosim $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \
@@ -71,10 +75,10 @@ model: $(GDS) $(PACKAGES)
 sweep: $(GDS) $(PACKAGES)
 	rm -rf build/sweep
 	$(SIGNOFF_PATH) signoff sim signoff/pulser.toml cmp_tb --corner tt --samples 20 -j 2 --out build/sweep/cmp
-	for corner in tt ss_hot ff_hot; do \
+	for corner in tt ss_cold ss_hot ff_hot; do \
 	  $(SIGNOFF_PATH) signoff sim signoff/pulser.toml model_blocks --corner $$corner --at vdd=4.0,4.5,5.0 -j 2 --out build/sweep/$$corner || exit 1; \
 	done
-	$(PYTHON) -m model.sweep --parameters build/sweep --comparator build/sweep/cmp --table doc/sweep.md --plot doc/plots/sweep.png
+	$(PYTHON) -m model.sweep --parameters build/sweep --comparator build/sweep/cmp --table doc/sweep.md --plot doc/plots/sweep.png --workers 4
 
 .PHONY: model sweep
 

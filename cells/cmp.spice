@@ -7,7 +7,7 @@ XMB pbias pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.5 uA at 1.8 V, same kind as the loads so the load drop follows it
 XMU pbias EN VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds every mirror off while EN is low
 XMV vb pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, so vb recharges c1 and c2 (0.55 pF from 0.35 V after power-up) within the first AZ
-XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=1.68 l=4 ad=0.487 as=0.487 pd=3.94 ps=3.94 $ long, so the latch inputs rest well above threshold
+XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long, so the latch inputs rest near 1.1 V at ss_cold and the drawn latch decides 1 mV in 5.4 ns; at 1.68 um it rested at 0.83 V and took 13 ns
 
 * auto-zero phases
 * The stored offset is taken when AZ falls, so the preamplifier inputs swap
@@ -43,8 +43,6 @@ XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42
 * offset storage
 XC1 c1 d1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, about the latch input's gate; 0.24 pF settled too slowly behind the loads
 XC2 c2 d2 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ matches XC1
-CP1 d1 VSS 13f $ estimate, XC1 bottom plate to substrate
-CP2 d2 VSS 13f $ estimate, XC2 bottom plate to substrate
 XW1 c1 azb vb VDD_LV sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ low threshold: a standard PMOS passing vb (1.0 V) at ss_cold barely conducts and left c1, c2 100 mV apart after AZ
 XW2 c2 azb vb VDD_LV sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.35 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XW1
 

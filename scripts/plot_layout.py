@@ -1,4 +1,4 @@
-"""Core layout plot"""
+"""Layout plot of the core and the test channel"""
 import os
 import sys
 
@@ -6,12 +6,12 @@ import klayout.db as db
 import klayout.lay as lay
 
 built = sys.argv[1] if len(sys.argv) > 1 else "build/layout"
-png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/core_layout.png"
+png = sys.argv[2] if len(sys.argv) > 2 else "doc/plots/layout.png"
 lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Read the three cells into one layout
+# Read the drawn cells into one layout
 layout = db.Layout()
-for cell in ("boot", "fls", "ostack"):
+for cell in ("boot", "fls", "ostack", "tdiv", "cmp"):
     print(f"reading {built}/{cell}.gds")
     layout.read(f"{built}/{cell}.gds")
 
@@ -28,6 +28,15 @@ for name in ("fls", "ostack"):
     cb = cell.dbbox()
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - cb.left, y - cb.top)))
     x += cb.width() + 15
+
+# Place the test channel beside boot, tdiv above cmp
+x = box.right * unit + 20
+y = box.top * unit
+for name in ("tdiv", "cmp"):
+    cell = layout.cell(name)
+    cb = cell.dbbox()
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - cb.left, y - cb.top)))
+    y -= cb.height() + 15
 
 # Render the whole hierarchy
 plot = os.path.join(built, "core_plot.gds")

@@ -131,7 +131,7 @@ extracted netlist.
 | fls | 2,038 um2 | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
 | ostack | 273 um2 | stack_resistance: M4 over M3 fully on | <= 130 ohm | 93.6 ohm (ss_cold) |
 
-![Core layout](doc/plots/core_layout.png)
+![Core layout](doc/plots/layout.png)
 
 The plot is made from the built GDS by `make layout-plot` (KLayout's Python, `$PYTHON_EXE`); boot is at the top, fls at the bottom left and ostack at the bottom right.
 

@@ -435,7 +435,7 @@ current flows through M1.
 DRC (KLayout and Magic) has no error and LVS matches for all three cells in
 `signoff run signoff/core.toml`.
 
-![Core layout](plots/core_layout.png)
+![Core layout](plots/layout.png)
 
 ## Known limits
 

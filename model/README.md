@@ -23,7 +23,9 @@ each gate moves as a linear edge whose delay after its pin and 10 to 90 % time c
 path. The chain (MPa and MPb) charges OUT in the supply phase. MPb then conducts from the held MID
 (I_keeper) only while OUT lies a threshold below VDD, which matters when Cf is short. M2 lifts CB in
 the doubled phase, and OUT follows by Cf / (Cf + Ctop), less the latch's charge Q_latch and the
-leakage I_leak of NW's and GPB's resistors. The fall has two parts: M1 drops CB, which takes OUT
+leakage of NW's and GPB's resistors. Those resistors lead from OUT's side back to VDD, so the
+leakage is I_leak = I_0 + G_leak (V_OUT - VDD), and a long doubled phase droops towards VDD with a
+time constant of about (Cf + Ctop) / G_leak (5 us at tt). The fall has two parts: M1 drops CB, which takes OUT
 back to about VDD, and the stack then empties OUT and Cf through M1. Energy is VDD times the charge
 through the chain, the keeper and M2, plus the drive path's energy per pulse and the idle power
 over the pulse's window.
@@ -40,7 +42,7 @@ schematic).
 | Parameter | Deck | How |
 |---|---|---|
 | Cf | `mim.sp` | MIM area capacitance and edge bias at the corner from two unit sizes, applied to every MIM unit and extracted capacitor between CT and CB in the netlist |
-| ctop_low, ctop_high, Cbot, Q_latch, I_leak | `load.sp` | OUT and CB moved by sources through a supply phase and a lift, with Cf taken out of boot and fls; the latch is fed from a source of its own |
+| ctop_low, ctop_high, Cbot, Q_latch, I_0, G_leak | `load.sp` | OUT and CB moved by sources through a supply phase and a lift, with Cf taken out of boot and fls; the latch is fed from a source of its own; the leakage is read with OUT held at 1.88 VDD and at 1.4 VDD |
 | chain, M1, M2, stack, keeper | `chain_iv.sp`, `m1_iv.sp`, `m2_iv.sp`, `stack_iv.sp`, `keeper_iv.sp` | DC sweeps of drain and gate |
 | gate edges, drive energy, idle power | `drive.sp` | decode, shifters and nov through one reference pulse, loaded by the core on its own supply |
 | divider ratio k, reset injection | `divider.sp` | tdiv with the comparator as load, DIV_RST released, OUT stepped to VDD and 2 VDD |
@@ -60,8 +62,9 @@ the main parameters. The bench writes `parameters.json` in its run folder. The b
 or garbled table stops the bench with a non-zero exit. One corner takes about 80 s on one core.
 
 `make sweep` runs the comparator bench with 20 mismatch samples at tt and `model_blocks` at tt,
-ss_hot and ff_hot with VDD at 4.0, 4.5 and 5.0 V, then `model/sweep.py`, which writes
-`doc/sweep.md` and `doc/plots/sweep.png`. It takes about 13 minutes on two cores.
+ss_cold, ss_hot and ff_hot with VDD at 4.0, 4.5 and 5.0 V, then `model/sweep.py`, which writes
+`doc/sweep.md` and `doc/plots/sweep.png`. T2 runs up to the sequencer's largest setting (2550 ns),
+and the page gives the droop and the longest T2 that the doubled screen passes at each corner.
 
 ## Agreement
 
