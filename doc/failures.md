@@ -404,3 +404,40 @@ a stack node of XNX3, and its gate figure rose to 5.207 V at tt. Fix: XPG1
 READY_N2 as already on GPAB's stack. Strobe 0.99080 at ss_hot, worst gate
 5.198 V (ff_hot), fall 9.52 ns at ss_hot, from `signoff sim` of the stress,
 test-mode and pulse benches at each corner without mismatch samples.
+
+## Drawn comparator's offset from one-sided routing
+
+First cut of the drawn comparator, comparator bench at tt with 20 samples,
+cmp extracted: the stored offset's mean was 2.5 to 4.9 mV at a 0.03 V common
+mode against -0.3 mV on the schematic. The strobe (clki) and VDD_LV ran beside
+only one side of several mirrored pairs, so c1 and c2, d1 and d2, and the
+latch nodes carried unequal coupling. AZ now runs down the axis between the
+storage capacitors' bottom plates, clki has one column each side of the axis,
+each mirrored pair has tracks of equal length, and the storage-node tracks are
+shielded by VSS above and below. The mean moved to -0.8 mV with a sigma of
+0.52 mV at 0.03 V and 0.82 mV at 0.66 V.
+
+## Drawn comparator too slow at ss_cold
+
+Decision bench (`cmp_decide`) with cmp extracted: at ss_cold the latch took
+13.4 ns from the strobe to CMP_OUT at 1 mV past its trip, against the 10 ns
+TCK period after which the sequencer samples CMP_OUT (8.6 ns on the
+schematic). The latch inputs rested at vb = 0.83 V, little above the 16 by
+1 um input pair's threshold at 0 C and 1.62 V, and the drawn wiring added
+about 18 fF to each output. XMD, the diode that sets vb, was narrowed from
+1.68 to 0.42 um at the same 4 um length, so vb rests near 1.08 V and the
+latch decides in 6.1 ns at ss_cold (3.0 ns at tt). The stored offset's mean
+moved from -0.8 to -1.4 mV (no mismatch), which the tester's k_nom takes up
+at tt.
+
+A first version of the decision bench strobed 1 mV either side of zero
+input. The comparator's own trip lies 1.4 mV below zero, so both strobes
+gave the same answer and the bench printed no time. The bench now finds the
+trip by bisection and strobes 1 mV either side of it.
+
+## Divider's reset line beside TAP alone
+
+Drawn divider, extraction: DIV_RST crossed TAP's descent and not REFS's, which
+put 0.27 fF between DIV_RST and TAP against 0.15 fF to REFS, so the reset's
+edge moved TAP more than REFS. DIV_RST now stops 0.27 um short of TAP's
+descent, which leaves 0.17 and 0.15 fF.
