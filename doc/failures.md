@@ -415,7 +415,8 @@ latch nodes carried unequal coupling. AZ now runs down the axis between the
 storage capacitors' bottom plates, clki has one column each side of the axis,
 each mirrored pair has tracks of equal length, and the storage-node tracks are
 shielded by VSS above and below. The mean moved to -0.8 mV with a sigma of
-0.52 mV at 0.03 V and 0.82 mV at 0.66 V.
+0.52 mV at 0.03 V and 0.82 mV at 0.66 V (same bench, tdiv from its
+schematic).
 
 ## Drawn comparator too slow at ss_cold
 
@@ -423,8 +424,8 @@ Decision bench (`cmp_decide`) with cmp extracted: at ss_cold the latch took
 13.4 ns from the strobe to CMP_OUT at 1 mV past its trip, against the 10 ns
 TCK period after which the sequencer samples CMP_OUT (8.6 ns on the
 schematic). The latch inputs rested at vb = 0.83 V, little above the 16 by
-1 um input pair's threshold at 0 C and 1.62 V, and the drawn wiring added
-about 18 fF to each output. XMD, the diode that sets vb, was narrowed from
+1 um input pair's threshold at 0 C and 1.62 V, and each drawn output (o1,
+o2) carries about 18 fF of extracted capacitance. XMD, the diode that sets vb, was narrowed from
 1.68 to 0.42 um at the same 4 um length, so vb rests near 1.08 V and the
 latch decides in 6.1 ns at ss_cold (3.0 ns at tt). The stored offset's mean
 moved from -0.8 to -1.4 mV (no mismatch), which the tester's k_nom takes up
