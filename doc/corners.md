@@ -4,8 +4,10 @@ The sign-off corners of the specification hold VDD and VDD_LV together with the
 process and temperature (slow with 4.0 V and 1.62 V, fast with 5.0 V and 1.98 V).
 Legal crossings that no corner holds were run once, outside CI, with each
 block's shortest bench. The corners are in `benches/crossings.toml` and
-`scripts/crossings.sh BENCH...` runs them; every figure below comes from the
-schematic (the drawn core is not used here), with no mismatch.
+`scripts/crossings.sh BENCH...` runs them, with no mismatch. The drive path,
+core and whole-pulser tables come from the schematic (the drawn core is not
+used here), run before the test channel was drawn; the test channel's table
+was run again on its drawn and extracted layout.
 
 | Crossing | Process | VDD | VDD_LV | Temperature | Passives |
 |---|---|---|---|---|---|
@@ -74,19 +76,19 @@ The trip bench runs the divider and the comparator with the sequencer's order
 of DIV_RST, CMP_AZ, CMP_EN and CMP_CLK, nominal devices (no mismatch). The
 search steps by 0.5 % of the setting near it, so the errors are quantised to
 about 0.5 %. The comparator's own bench (`cmp_tb`) takes no VDD and was not
-run at these corners. The table is from `bash scripts/crossings.sh trip` on the
-final comparator (low-threshold storage switches, 16 by 1 um latch pair,
-10 uA latch bias).
+run at these corners. The table is from `bash scripts/crossings.sh trip` with
+tdiv and cmp drawn and extracted (the rest of the circuit does not enter this
+bench) and the tester's k_nom of 0.0744.
 
 | Crossing | Supply screen error (%) | Doubled screen error (%) | Ground trip (x VDD) | Kickback (mV) |
 |---|---|---|---|---|
-| tt | -0.57 | -0.57 | 0.097 | -0.007 |
-| ss_cold_5v0 | -0.57 | -0.57 | 0.097 | 0.002 |
-| ff_hot_4v0 | -0.07 | -0.07 | 0.102 | -0.000 |
-| sf | -0.57 | -0.57 | 0.097 | -0.008 |
-| fs | -0.07 | -0.07 | 0.102 | -0.004 |
-| ff_passives_high | -0.57 | -0.57 | 0.097 | -0.011 |
-| ss_passives_low | -0.07 | -0.07 | 0.102 | 0.016 |
+| tt | 0.43 | 0.43 | 0.097 | 0.121 |
+| ss_cold_5v0 | -0.57 | -0.57 | 0.097 | 0.086 |
+| ff_hot_4v0 | 0.43 | 0.43 | 0.097 | 0.116 |
+| sf | 0.43 | 0.43 | 0.097 | 0.121 |
+| fs | -0.07 | -0.57 | 0.097 | 0.120 |
+| ff_passives_high | -0.07 | -1.07 | 0.097 | 0.134 |
+| ss_passives_low | 1.18 | 1.17 | 0.097 | 0.114 |
 
 Every crossing passed on these benches. The doubled phase lasts up to 31.72 ns
 at ff_passives_high and 28.11 ns at ss_passives_low, inside the 27 to 33 ns
