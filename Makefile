@@ -36,8 +36,11 @@ measure-test: $(PACKAGES)
 layout:
 	for script in core tdiv cmp; do $(DRAW) layout/$$script.tcl || exit 1; done
 
-layout-plot: $(GDS) $(PACKAGES)
-	$(PYTHON) scripts/plot_layout.py build/layout doc/plots/layout.png
+# KLayout's Python module lies with the kit's tools, not in the venv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+
+layout-plot: $(GDS)
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py build/layout doc/plots/layout.png
 
 signoff: $(GDS) cosim $(PACKAGES)
 	@status=0; for config in $(CONFIGS); do \

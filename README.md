@@ -120,20 +120,37 @@ CT on the top plate and CB on a wide bus to M1 and M2. The switched n-well
 (NW) holds MPa, MPb, MWa, MWb and MID's hold device in one ring, and the
 latch's NMOS and the CB-bodied NMOS of the GW logic sit in isolated p-wells
 at CB inside deep n-wells at CT. M1 has a p+ guard to VSS, M2 an n+ guard to
-VDD, and M4 and M3 share MID in one interleaved finger row. `make layout`
-writes the GDS to `build/layout/`, and `signoff run signoff/core.toml` checks
-DRC (KLayout and Magic), LVS (Magic and netgen) and one row per block on the
-extracted netlist.
+VDD, and M4 and M3 share MID in one interleaved finger row.
+
+The test channel is drawn by `layout/tdiv.tcl` and `layout/cmp.tcl` in the
+same way, each sourcing the shared procedures in `layout/procs.tcl`. The
+divider's Ct and Cb units share a common centroid inside a ring of dummies,
+with the replica beside it and only VSS-plated units facing Ct1's OUT plate,
+and TAP and REFS leave side by side between VSS shields. The comparator's
+preamplifier pair is a cross-coupled quad, its loads, switches and storage
+capacitors are mirrored about one axis, and the StrongARM pair is
+interdigitated with end dummies.
+
+`make layout` writes the GDS to `build/layout/`, and `signoff run
+signoff/core.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen)
+and one row per block on the extracted netlist. The figures below come from
+that run in `make test` on the drawn test channel.
 
 | Cell | Area | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
 | boot | 25,799 um2 | cf_charge: Cf over VDD 30 ns after MPa turns on, from empty | >= 0.995 x VDD | 0.99778 (ss_cold) |
 | fls | 2,038 um2 | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
 | ostack | 273 um2 | stack_resistance: M4 over M3 fully on | <= 130 ohm | 93.6 ohm (ss_cold) |
+| tdiv | 4,825 um2 | divider_ratio: the divider's ratio against its extracted value at tt | -0.75 to +0.75 % | +0.554 % (ss_cold) |
+| cmp | 2,071 um2 | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip | <= 9.5 ns | 6.06 ns (ss_cold) |
 
-![Core layout](doc/plots/layout.png)
+The planted layout faults `latch_well_in_substrate` (fls's deep n-well left
+out) and `replica_on_tap` (the replica's REFS track run on into TAP's) are
+caught by LVS.
 
-The plot is made from the built GDS by `make layout-plot` (KLayout's Python, `$PYTHON_EXE`); boot is at the top, fls at the bottom left and ostack at the bottom right.
+![Core and test channel layout](doc/plots/layout.png)
+
+The plot is made from the built GDS by `make layout-plot` (KLayout's Python); boot is at the top left, fls and ostack below it, and tdiv and then cmp to its right.
 
 ## Test sequencer
 

@@ -12,10 +12,11 @@ divider and a clocked comparator) and a serial test sequencer let a
 production tester screen the three levels against a reference.
 
 Figures in this datasheet come from the runs named beside them. Each says
-whether it comes from the model, the schematic, or the extracted layout of
-the high-voltage core (boot, fls and ostack, drawn in Magic and extracted
-with capacitance only; the other blocks are simulated from their schematics
-with junction areas and estimated wire loads).
+whether it comes from the model, the schematic, or the extracted layout. The
+high-voltage core (boot, fls and ostack) and the test channel (tdiv and cmp)
+are drawn in Magic and extracted with capacitance only; the drive path
+(decode, ls_hv and nov) is simulated from its schematics with junction areas
+and estimated wire loads.
 
 ## Pins
 
@@ -240,16 +241,16 @@ Charge per element 135 pC (ff_hot, the largest of the corners), peak current 14.
 With TE high, the test sequencer fires three reference pulses through the
 pulser, strobes the comparator once on each level against the tester's VREF,
 and shifts out three pass flags. The tester sets VREF to k_nom times the
-setting before each pulse (k_nom = 0.075, the divider's nominal ratio) and
+setting before each pulse (k_nom = 0.0744, the drawn divider's ratio) and
 paces each pulse with a rising edge on TDI. All edges below are TCK rising
 edges, 10 ns apart. TDI is sampled on the rising edge and TDO changes on the
 falling edge.
 
 | Screen | Setting | VREF | Strobe | Pass |
 |---|---|---|---|---|
-| supply | 0.95 VDD | 0.07125 VDD | edge where S1 falls (end of T1) | CMP_OUT = 1 |
-| doubled | 1.75 VDD | 0.13125 VDD | edge where S2 falls (end of T2) | CMP_OUT = 1 |
-| ground | 0.10 VDD | 0.0075 VDD | four periods into ground | CMP_OUT = 0 |
+| supply | 0.95 VDD | 0.07068 VDD | edge where S1 falls (end of T1) | CMP_OUT = 1 |
+| doubled | 1.75 VDD | 0.1302 VDD | edge where S2 falls (end of T2) | CMP_OUT = 1 |
+| ground | 0.10 VDD | 0.00744 VDD | four periods into ground | CMP_OUT = 0 |
 
 ### Frame
 
@@ -426,16 +427,59 @@ length beside GPB, which it helps down with CT on the fall. Keep the
 divider's TAP wiring away from M1's guard ring, since the fall's return
 current flows through M1.
 
-| Cell | Area |
-|---|---|
-| boot | 25,799 um2 |
-| fls | 2,038 um2 |
-| ostack | 273 um2 |
+The test channel is drawn by two scripts of the same kind, `layout/tdiv.tcl`
+and `layout/cmp.tcl`. The divider's two Ct units and six Cb units share a
+common centroid (Ct1 and Ct2 on a diagonal about the Cb centroid), and the
+replica is a copy of that pattern beside it. A ring of narrow dummies, both
+plates on VSS, puts a capacitor edge where a full unit would be, so every
+active unit sees the same surroundings. Only Cb units and dummies face Ct1's
+OUT plate, and each midpoint has a VSS strip on its far side. TAP and REFS
+descend at equal length and leave the cell side by side between VSS
+shields, the reset pair (XMM, XMR) and the sampling pair (XMT, XMS) sit in
+matched guarded pairs in one orientation, and OUT leaves on the side facing
+the core. In the comparator the preamplifier pair is a cross-coupled quad of
+4 um fingers, the loads, input switches, storage switches and storage
+capacitors are mirrored about one axis with AZ on that axis, the StrongARM
+pair is one interdigitated row with end dummies, and each mirrored pair has
+tracks of equal length. Extracted, TAP and REFS each carry about 81 fF to
+VSS, OUT couples 0.23 fF to TAP and none to REFS, and the comparator's
+storage nodes c1 and c2 carry 20.5 and 20.7 fF.
 
-DRC (KLayout and Magic) has no error and LVS matches for all three cells in
-`signoff run signoff/core.toml`.
+| Cell | Area | Drawn |
+|---|---|---|
+| boot | 25,799 um2 | yes |
+| fls | 2,038 um2 | yes |
+| ostack | 273 um2 | yes |
+| tdiv | 4,825 um2 | yes |
+| cmp | 2,071 um2 | yes |
+| decode | about 1,500 um2 | no, estimate |
+| ls_hv (three) | about 1,700 um2 | no, estimate |
+| nov | about 6,400 um2 | no, estimate |
+| element | about 44,700 um2 | 35,006 um2 drawn |
 
-![Core layout](plots/layout.png)
+Drawn areas are LVS's figures from `signoff run signoff/core.toml`. The
+undrawn blocks are estimated from their device counts at the drawn cells'
+density, routing included: 35 um2 for each of decode's 44 1.8 V devices (the
+drawn comparator's figure) and 40 um2 for each thick-oxide device of ls_hv
+(14 each) and nov (161). The element is far from the 100 by 100 um tile of an
+array element; Cf alone, as one MIM layer, takes most of boot.
+
+DRC (KLayout and Magic) has no error and LVS matches for all five cells in
+`signoff run signoff/core.toml`, run by `make test` in the checkout of the
+drawn test channel. Each drawn cell has a row there on its own, worst over tt,
+ss_cold and ff_hot:
+
+| Cell | Row | Limit | Extracted |
+|---|---|---|---|
+| boot | cf_charge: Cf over VDD 30 ns after MPa turns on, from empty | >= 0.995 x VDD | 0.99778 (ss_cold) |
+| fls | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
+| ostack | stack_resistance: M4 over M3 fully on | <= 130 ohm | 93.6 ohm (ss_cold) |
+| tdiv | divider_ratio: ratio against its extracted value at tt (0.074974), divider alone | -0.75 to +0.75 % | +0.554 % (ss_cold) |
+| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 6.06 ns (ss_cold) |
+
+![Core and test channel layout](plots/layout.png)
+
+The plot is made by `make layout-plot`: boot at the top left, fls and ostack below it, tdiv and then cmp to its right.
 
 ## Known limits
 
