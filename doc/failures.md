@@ -418,18 +418,23 @@ shielded by VSS above and below. The mean moved to -0.8 mV with a sigma of
 0.52 mV at 0.03 V and 0.82 mV at 0.66 V (same bench, tdiv from its
 schematic).
 
-## Drawn comparator too slow at ss_cold
+## Drawn comparator too slow at ss_cold and ss_hot
 
 Decision bench (`cmp_decide`) with cmp extracted: at ss_cold the latch took
 13.4 ns from the strobe to CMP_OUT at 1 mV past its trip, against the 10 ns
 TCK period after which the sequencer samples CMP_OUT (8.6 ns on the
 schematic). The latch inputs rested at vb = 0.83 V, little above the 16 by
 1 um input pair's threshold at 0 C and 1.62 V, and each drawn output (o1,
-o2) carries about 18 fF of extracted capacitance. XMD, the diode that sets vb, was narrowed from
-1.68 to 0.42 um at the same 4 um length, so vb rests near 1.08 V and the
-latch decides in 6.1 ns at ss_cold (3.0 ns at tt). The stored offset's mean
-moved from -0.8 to -1.4 mV (no mismatch), which the tester's k_nom takes up
-at tt.
+o2) carries about 18 fF of extracted capacitance. XMD, the diode that sets
+vb, was first narrowed from 1.68 to 0.42 um at 4 um: vb rose to about
+1.08 V and the latch decided in 6.1 ns at ss_cold, but the whole-circuit
+test mode then failed the supply screen at ss_hot, where the bench gave
+9.0 ns. XMD is now 0.42 by 8 um, for which the comparator's bias row was
+widened from 25 to 31 um (the cell grew from 2,071 to 2,549 um2): vb rests
+near 1.15 V, and the latch decides in 5.4 ns at ss_cold and 7.8 ns at
+ss_hot. The stored offset's mean (no mismatch) moved from -0.8 to about
+-1.3 mV at tt, which the tester's k_nom takes up. `signoff/core.toml` now
+runs the comparator's row at ss_hot too.
 
 A first version of the decision bench strobed 1 mV either side of zero
 input. The comparator's own trip lies 1.4 mV below zero, so both strobes
@@ -442,3 +447,26 @@ Drawn divider, extraction: DIV_RST crossed TAP's descent and not REFS's, which
 put 0.27 fF between DIV_RST and TAP against 0.15 fF to REFS, so the reset's
 edge moved TAP more than REFS. DIV_RST now stops 0.27 um short of TAP's
 descent, which leaves 0.17 and 0.15 fF.
+
+## Open: first supply strobe in test mode at ss_hot
+
+Whole-circuit test mode at ss_hot with the drawn comparator: the first
+frame's supply flag reads fail on a good part (OUT at 0.9908 VDD at the
+strobe), while the second frame's reads pass. The schematic comparator read
+three passes there. The first strobe after CMP_EN first rises is the one
+that fails, as in the earlier entry "First test frame after EN", and the
+decision bench shows c1 still 54 mV short of vb at the end of the first AZ
+at ss_hot (XMD at 4 um). Neither XMD change cured it. Not yet tried: a
+longer first AZ, or a faster vb through a larger bias current while EN is
+high.
+
+## Open: one doubled-screen outlier at ss_cold, 5.0 V
+
+Trip bench with the drawn test channel, ss_cold at VDD 5.0 V and VDD_LV
+1.62 V: mismatch sample 4 of 20 puts the doubled screen's trip at +4.17 %
+against the 3 % limit, where the others lie within -0.57 and +0.43 %. The
+trip is taken from the count of failing strobes, so a few wrong or late
+decisions above the trip shift it by several steps. The doubled screen's
+common mode (0.65 V at TAP) sits at the edge of the pair's input range at
+1.62 V, where the drawn comparator is slowest. The decisions of that sample
+were not yet read strobe by strobe.
