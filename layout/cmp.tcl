@@ -404,22 +404,6 @@ proc draw_columns {skip} {
   }
 }
 
-# Draw a thin-oxide tap ring on centre lines, with metal1 over it
-proc tap_ring {kind x1 y1 x2 y2} {
-  setbox $x1 $y1 $x2 $y2
-  if {$kind eq "n"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
-  set h 0.085
-  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
-  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
-  set m 0.115
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
-}
-
 # Stack vias from a ring's metal1 up to a rail
 proc rail_tie {x y} {
   set y [s $y]
@@ -626,7 +610,7 @@ foreach g $groups {
   lassign $g first final kind
   set y1 [expr {$rowy0($final) - 0.6}]
   set y2 [expr {$rowtop($first) + 0.45}]
-  tap_ring $kind -$half $y1 $half $y2
+  thin_ring [expr {$kind eq "n" ? "psub" : "nwell"}] -$half $y1 $half $y2
   set x [expr {$kind eq "n" ? -$half : $half}]
   foreach r [lsort -unique [list $first $final]] {
     rail_tie $x [expr {($rowtop($r) + $rowy0($r)) / 2.0}]

@@ -129,6 +129,22 @@ proc ring {kind x1 y1 x2 y2} {
   rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
 }
 
+# Draw a thin-oxide tap ring on centre lines, with metal1 over it
+proc thin_ring {kind x1 y1 x2 y2} {
+  setbox $x1 $y1 $x2 $y2
+  if {$kind eq "psub"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
+  set h 0.085
+  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
+  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
+  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
+  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
+  set m 0.115
+  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
+  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
+  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+}
+
 # Run a metal3 track, and drop terminals to it in metal2
 proc track {net y x1 x2 {width 0.4}} {
   global tracky

@@ -28,22 +28,6 @@ proc dummy {name x y w l} {
   rect metal4 [expr {$x + $w / 2.0 - 0.925}] [expr {$y - $hy}] [expr {$x + $w / 2.0 + 0.43}] [expr {$y + $hy}]
 }
 
-# Draw a thin-oxide p+ ring on centre lines, with metal1 over it
-proc thin_ring {x1 y1 x2 y2} {
-  setbox $x1 $y1 $x2 $y2
-  sky130::subconn_guard_draw
-  set h 0.085
-  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
-  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
-  set m 0.115
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
-}
-
 # Wire the tops of one half of the array
 # Column a holds the lower Ct, whose top is the midpoint and whose bottom is
 # the tap net, and column b the upper one. The midpoint bar cuts the tap net
@@ -206,7 +190,7 @@ set xm 22.43
 mos XMS $nlvt $xs -22.345 0.42 0.15 1 botc 0
 mos XMT $nlvt $xm -22.345 0.42 0.15 1 botc 0
 set ys $dev(XMS,y)
-thin_ring 15.9 -24.0 24.2 -21.0
+thin_ring psub 15.9 -24.0 24.2 -21.0
 rect metal1 15.785 -21.0 16.015 -18.0
 gate XMS DIV_RST
 gate XMT DIV_RST
