@@ -347,32 +347,72 @@ gives the flag count.
 ## Test screens
 
 The tester compares each level against VREF = k_nom x setting, with k_nom =
-0.075. The trip-point figures in the characteristics table come from the trip
-bench, which simulates the divider and comparator from their schematics with
-the pulser's output resistance and real edges, at every corner with 20
+0.0744. That value comes from the trip bench at tt on the drawn and
+extracted test channel: with the earlier 0.075 the supply and doubled
+screens' median trip errors of 20 mismatch samples lay at +0.43 to +1.17 %
+(the search's 0.5 % steps), and the model's divider bench on the same
+netlist gives a ratio of 0.07430 with 0.76 mV of TAP-minus-REFS injection
+and the comparator's -1 to -1.4 mV mean offset, together the same trip as
+k = 0.0744. With 0.0744 the median errors at tt are +0.43 % (supply and
+doubled) and 0.0972 VDD (ground), within one step of the search
+(`signoff sim signoff/pulser.toml trip --corner tt`).
+
+The trip-point figures in the characteristics table come from the trip
+bench, which simulates the drawn divider and comparator extracted, with the
+pulser's output resistance and real edges, at every corner with 20
 mismatch samples, and searches each trip point in steps of 0.5 % near the
-setting (1 % further out). Every trip error lies within -1.82 and +0.43 %
-against the specification's 3 %. The comparator stores its offset before each
-pulse; its comparator bench (`signoff sim signoff/pulser.toml cmp_tb --corner
-tt --samples 20`, schematic) gives a stored offset sigma of 0.72 mV at a 0.03
-V common mode and 0.83 mV at 0.66 V, against a 1.5 mV budget, and a noise of
-about 0.25 mV rms, an estimate from `.noise` (a clocked circuit has no
-transient noise in ngspice).
+setting (1 % further out). TRIP_RANGE The comparator stores its offset
+before each pulse; its comparator bench (`make sweep`, `signoff sim
+signoff/pulser.toml cmp_tb --corner tt --samples 20`, drawn and extracted)
+gives a stored offset of -1.01 mV mean and 1.00 mV sigma at a 0.03 V
+common mode and -1.13 mV mean and 0.81 mV sigma at 0.66 V, against a 1.5 mV
+sigma budget, and a noise of about 0.21 mV rms, an estimate from `.noise` (a
+clocked circuit has no transient noise in ngspice). The comparator decides
+within 7.8 ns at ss_hot at 1 mV past its trip (row cmp_decision), and the
+sequencer samples CMP_OUT 10 ns after each strobe.
+
+### Long doubled phases
+
+The doubled level droops towards VDD while it is held, because NW's and
+GPB's resistors lead from OUT's side back to VDD. At tt and 5.0 V it falls
+by about 0.68 V in the first microsecond. A good part's level then drops
+below the doubled screen's trip point when T2 is long, so keep T2 at or
+under the longest passing value at your corner:
+
+| Corner | Droop at 4.0 / 4.5 / 5.0 V (V/us) | Longest T2 that passes the doubled screen (ns) |
+|---|---|---|
+| tt | 0.55 / 0.61 / 0.68 | 620 |
+| ss_cold | 0.47 / 0.52 / 0.58 | 980 |
+| ss_hot | 0.46 / 0.52 / 0.57 | 970 at 4.0 V, 980 above |
+| ff_hot | 0.65 / 0.74 / 0.82 | 380 |
+
+These come from the model (`make sweep`, `doc/sweep.md`), which carries the
+leakage as a conductance from OUT to VDD measured by its load bench at each
+corner on the drawn cells. On transistors at tt and 5.0 V (`signoff sim
+signoff/pulser.toml pulse --corner tt --at vdd=5.0 --at t2=2u --samples 0`,
+core and test channel extracted, drive path schematic) a 2 us doubled phase
+fell from 9.19 V 30 ns after the lift to 7.95 V at its end, and the model
+gives 7.94 V. The sequencer accepts T2 up to 255 periods (2.55 us), so a
+tester must limit T2 itself; 300 ns passes at every corner.
+
+### Escapes and overkill
 
 The model predicts the screen's escapes (bad parts that pass) and overkill
-(good parts that fail) over VDD, T1 and T2, for the settings 0.95, 1.75 and
-0.10 VDD. A part is bad when its own pulse misses a row of the
-specification: supply level under 0.95 VDD at the end of T1, doubled peak
-under 1.80 VDD, or ground level over 0.10 VDD 30 ns into ground. The full
-tables are in `doc/sweep.md`, made by `make sweep`. At the reference shape
+(good parts that fail) over VDD, T1 and T2 (up to 2550 ns), for the
+settings 0.95, 1.75 and 0.10 VDD. A part is bad when its own pulse misses a
+row of the specification: supply level under 0.95 VDD at the end of T1,
+doubled peak under 1.80 VDD, or ground level over 0.10 VDD 30 ns into
+ground. The full tables are in `doc/sweep.md`, made by `make sweep` (1,680
+model runs on the grid and a bisection of the longest T2, 32 minutes on 4
+workers while other runs shared the machine). At the reference shape
 (T1 = T2 = 30 ns) the model predicts no escape and no overkill at 4.0, 4.5
-and 5.0 V. Short phases are where the screen is
-weak. With T1 of 15 ns or less Cf does not charge fully, and the supply
-screen's trip point, about 0.9453 VDD at tt because the divider's ratio
-(0.07537) sits above k_nom, lets parts between it and 0.95 VDD escape (up to
-68,202 ppm at 5.0 V, T1 = 15 ns). With T2 of 10 ns the doubled strobe comes
-before the level settles and overkill reaches 38 % at 4.0 V. Program T1 and
-T2 of 25 ns or more for the screen.
+and 5.0 V. Short phases are where the screen is weak. With T1 of 15 ns Cf
+does not charge fully, and at 5.0 V 41 % of parts are bad, of which
+17,066 ppm escape. With T2 of 10 ns the doubled strobe comes before the
+level settles and overkill reaches 42 % at 4.0 V, and with T2 of 500 ns or
+more the droop takes good parts under the doubled screen (5 % overkill at
+500 ns, all parts at 1000 ns). Program T1 of 25 ns or more and T2 between
+25 and 300 ns for the screen.
 
 ![Escapes and overkill](plots/sweep.png)
 
@@ -400,10 +440,11 @@ bench ran. Its equations are in `model/README.md`.
 The table comes from `signoff sim signoff/pulser.toml model --corner tt`
 (the same command bench that `signoff run` runs at each corner for the row
 model_agreement, within 2 %). At tt the model's peak is 0.28 % low, and at
-ff_hot 0.25 % low. The model's block parameters at tt are Cf 20.2 pF, Ctop
-2.57 pF, CB's bottom plate 0.39 pF, 1.17 pC of latch charge per pulse, a
-charging chain of 110 ohm, M1 9.5 ohm, M2 138 ohm, the stack 73 ohm, and a
-divider ratio of 0.07537.
+ff_hot 0.25 % low. Its block parameters at tt and 4.5 V on the drawn cells
+(`make sweep`) are Cf 20.2 pF, Ctop 2.56 pF, CB's bottom plate 0.37 pF,
+1.41 pC of latch charge per pulse, a charging chain of 110 ohm, M1 9.5 ohm,
+M2 138 ohm, the stack 73 ohm, a divider ratio of 0.07430, and a leakage
+through the doubled phase of 4.63 uS times (V_OUT - VDD) less 1.0 uA.
 
 The doubled peak falls as the CMUT's capacitance grows. The plot shows both
 at tt (`make peak-curve`); a 4 pF element stays just under 1.80 VDD.
@@ -451,31 +492,31 @@ storage nodes c1 and c2 carry 20.5 and 20.7 fF.
 | fls | 2,038 um2 | yes |
 | ostack | 273 um2 | yes |
 | tdiv | 4,825 um2 | yes |
-| cmp | 2,071 um2 | yes |
-| decode | about 1,500 um2 | no, estimate |
+| cmp | 2,549 um2 | yes |
+| decode | about 1,800 um2 | no, estimate |
 | ls_hv (three) | about 1,700 um2 | no, estimate |
 | nov | about 6,400 um2 | no, estimate |
-| element | about 44,700 um2 | 35,006 um2 drawn |
+| element | about 45,400 um2 | 35,484 um2 drawn |
 
 Drawn areas are LVS's figures from `signoff run signoff/core.toml`. The
 undrawn blocks are estimated from their device counts at the drawn cells'
-density, routing included: 35 um2 for each of decode's 44 1.8 V devices (the
-drawn comparator's figure) and 40 um2 for each thick-oxide device of ls_hv
-(14 each) and nov (161). The element is far from the 100 by 100 um tile of an
+density, routing included: about 40 um2 a device (the drawn comparator has
+43 um2 for each of its devices, its storage capacitors apart), for decode's
+44 devices, ls_hv's 14 (each of three) and nov's 161. The element is far from the 100 by 100 um tile of an
 array element; Cf alone, as one MIM layer, takes most of boot.
 
 DRC (KLayout and Magic) has no error and LVS matches for all five cells in
 `signoff run signoff/core.toml`, run by `make test` in the checkout of the
 drawn test channel. Each drawn cell has a row there on its own, worst over tt,
-ss_cold and ff_hot:
+ss_cold, ss_hot and ff_hot:
 
 | Cell | Row | Limit | Extracted |
 |---|---|---|---|
-| boot | cf_charge: Cf over VDD 30 ns after MPa turns on, from empty | >= 0.995 x VDD | 0.99778 (ss_cold) |
+| boot | cf_charge: Cf over VDD 30 ns after MPa turns on, from empty | >= 0.995 x VDD | 0.9967 (ss_hot) |
 | fls | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
-| ostack | stack_resistance: M4 over M3 fully on | <= 130 ohm | 93.6 ohm (ss_cold) |
+| ostack | stack_resistance: M4 over M3 fully on | <= 130 ohm | 114.7 ohm (ss_hot) |
 | tdiv | divider_ratio: ratio against its extracted value at tt (0.074974), divider alone | -0.75 to +0.75 % | +0.554 % (ss_cold) |
-| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 6.06 ns (ss_cold) |
+| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 7.78 ns (ss_hot) |
 
 ![Core and test channel layout](plots/layout.png)
 
