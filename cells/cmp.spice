@@ -7,7 +7,7 @@ XMB pbias pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd
 XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.5 uA at 1.8 V, same kind as the loads so the load drop follows it
 XMU pbias EN VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds every mirror off while EN is low
 XMV vb pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, so vb recharges c1 and c2 (0.55 pF from 0.35 V after power-up) within the first AZ
-XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow and long, so the latch inputs rest near 1.15 V and the drawn latch decides 1 mV within 7.8 ns at ss_hot; at 1.68 by 4 um they rested at 0.83 V and took 13 ns at ss_cold
+XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow, so the latch inputs rest near 1.08 V and the drawn latch decides 1 mV within 6.1 ns at ss_cold and 9.0 ns at ss_hot; at 1.68 um they rested at 0.83 V and took 13 ns at ss_cold
 
 * auto-zero phases
 * The stored offset is taken when AZ falls, so the preamplifier inputs swap

@@ -415,11 +415,11 @@ proc rail_tie {x y} {
 
 # ---- cmp ---------------------------------------------------------------------
 start cmp
-set half 15.5
+set half 12.5
 
 # Place the bias
 row R0 n {XMR n 0.42 16 1 {VSS pbias} EN} {} {
-  {XMD n 0.42 8 1 {vb VSS} =0}
+  {XMD n 0.42 4 1 {vb VSS} =0}
 } -2.4
 
 # Place the input switches, loads and the auto-zero NMOS

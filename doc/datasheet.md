@@ -368,7 +368,7 @@ gives a stored offset of -1.01 mV mean and 1.00 mV sigma at a 0.03 V
 common mode and -1.13 mV mean and 0.81 mV sigma at 0.66 V, against a 1.5 mV
 sigma budget, and a noise of about 0.21 mV rms, an estimate from `.noise` (a
 clocked circuit has no transient noise in ngspice). The comparator decides
-within 7.8 ns at ss_hot at 1 mV past its trip (row cmp_decision), and the
+within 9.0 ns at ss_hot at 1 mV past its trip (row cmp_decision), and the
 sequencer samples CMP_OUT 10 ns after each strobe.
 
 ### Long doubled phases
@@ -492,16 +492,16 @@ storage nodes c1 and c2 carry 20.5 and 20.7 fF.
 | fls | 2,038 um2 | yes |
 | ostack | 273 um2 | yes |
 | tdiv | 4,825 um2 | yes |
-| cmp | 2,549 um2 | yes |
+| cmp | 2,071 um2 | yes |
 | decode | about 1,800 um2 | no, estimate |
 | ls_hv (three) | about 1,700 um2 | no, estimate |
 | nov | about 6,400 um2 | no, estimate |
-| element | about 45,400 um2 | 35,484 um2 drawn |
+| element | about 44,900 um2 | 35,006 um2 drawn |
 
 Drawn areas are LVS's figures from `signoff run signoff/core.toml`. The
 undrawn blocks are estimated from their device counts at the drawn cells'
 density, routing included: about 40 um2 a device (the drawn comparator has
-43 um2 for each of its devices, its storage capacitors apart), for decode's
+35 um2 for each of its devices, its storage capacitors apart), for decode's
 44 devices, ls_hv's 14 (each of three) and nov's 161. The element is far from the 100 by 100 um tile of an
 array element; Cf alone, as one MIM layer, takes most of boot.
 
@@ -516,7 +516,7 @@ ss_cold, ss_hot and ff_hot:
 | fls | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
 | ostack | stack_resistance: M4 over M3 fully on | <= 130 ohm | 114.7 ohm (ss_hot) |
 | tdiv | divider_ratio: ratio against its extracted value at tt (0.074974), divider alone | -0.75 to +0.75 % | +0.554 % (ss_cold) |
-| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 7.78 ns (ss_hot) |
+| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 9.00 ns (ss_hot) |
 
 ![Core and test channel layout](plots/layout.png)
 
