@@ -50,10 +50,10 @@ mode the sequencer holds S3 until TE falls.
 ## Results
 
 The figures below come from `make test` (`signoff run signoff/pulser.toml`)
-in the clean-clone CI run of commit 4fa9b0f. Benches that simulate the whole pulser use the drawn
-core (boot, fls and ostack) extracted by Magic with capacitance only, and the
-schematic of the other blocks (junction areas and estimated wire loads). The
-trip bench simulates the divider and comparator from their schematics. The
+in the clean-clone CI run of commit b46a4ed. Benches that simulate the whole pulser use the drawn
+core (boot, fls and ostack) and the drawn test channel (tdiv and cmp) extracted by Magic
+with capacitance only, and the schematic of the drive path (junction areas and estimated
+wire loads). The trip bench simulates the drawn divider and comparator extracted. The
 model row compares the model with the pulse deck at each corner, the
 sequencer's rows come from its RTL in Icarus and from the routed netlist of
 the stock flow, and the test-mode rows from the whole pulser with the
@@ -107,7 +107,7 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 
 <!-- results end -->
 
-The reference pulse at tt, from `make pulse` (drawn core extracted, the other blocks schematic). GPB follows OUT in
+The reference pulse at tt, from `make pulse` (drawn core extracted, the other blocks schematic, before the test channel was drawn). GPB follows OUT in
 the doubled phase, so it hides OUT there.
 
 ![Reference pulse at tt](doc/plots/pulse_tt.png)
@@ -134,7 +134,7 @@ interdigitated with end dummies.
 `make layout` writes the GDS to `build/layout/`, and `signoff run
 signoff/core.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen)
 and one row per block on the extracted netlist. The figures below come from
-that run in `make test` on the drawn test channel.
+that run in the clean-clone CI run of commit b46a4ed.
 
 | Cell | Area | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
