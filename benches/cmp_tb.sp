@@ -1,7 +1,7 @@
 Comparator offset after storage, systematic shift and kickback
 
 * divider ratio the tester assumes
-.param k_nom = 0.0744
+.param k_nom = 0.0737
 
 * supplies
 Vlv lv_source 0 {vdd_lv}
@@ -50,7 +50,7 @@ Bdiff diff 0 V=v(tap) - v(refs)
 .control
 set num_threads=1
 save cmp_out decided diff tap refs vdd_lv
-let k_nom = 0.0744
+let k_nom = 0.0737
 let references = vector(2)
 let references[0] = 0.03
 let references[1] = 0.66

@@ -23,7 +23,7 @@ Ri3 i3 0 1k
 * save time steps only. Each burst paces one pulse, stores the offset, fires
 * the pulse and runs until the next DIV_RST, or through the flags on TDO after
 * the last pulse.
-.param period=10n spacing=2.5u k_nom=0.0744
+.param period=10n spacing=2.5u k_nom=0.0737
 .param f1=2.1u b11='f1 + spacing' b12='b11 + spacing' b13='b12 + spacing'
 .param f2='b13 + 36*period' b21='f2 + spacing' b22='b21 + spacing' b23='b22 + spacing'
 .param stop='b23 + 32*period'

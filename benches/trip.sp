@@ -1,7 +1,7 @@
 Test channel trip points
 
 * divider ratio the tester assumes
-.param k_nom = 0.0744
+.param k_nom = 0.0737
 
 * cycle timing
 * Each level is held for one period of the CMUT's motional arm (120.5 ns) and

@@ -3,11 +3,11 @@
 .subckt cmp INP INN CLK EN AZ OUT VDD_LV VSS
 
 * bias, on only while EN is high
-XMB pbias pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ mirror reference
-XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 2.5 uA at 1.8 V, same kind as the loads so the load drop follows it
+XMB pbias pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ mirror reference, a quarter of the tail
+XMR pbias EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ about 5 uA at tt, same kind as the loads so the load drop follows it; at 2.5 uA (16 um) pbias took 110 ns to settle after EN at ss_hot, longer than the first AZ
 XMU pbias EN VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds every mirror off while EN is low
 XMV vb pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, so vb recharges c1 and c2 (0.55 pF from 0.35 V after power-up) within the first AZ
-XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ narrow, so the latch inputs rest near 1.08 V and the drawn latch decides 1 mV within 6.1 ns at ss_cold and 9.0 ns at ss_hot; at 1.68 um they rested at 0.83 V and took 13 ns at ss_cold
+XMD vb vb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ holds vb 0.4 to 0.6 V below VDD_LV, so c1 and c2, which swing by up to the load drop while TAP is held at ground, stay below VDD_LV and XW1, XW2 stay off; at 4 um vb sat 0.2 V below VDD_LV and c1 leaked through XW1 (-2.8 % doubled trip at ff_hot); at 1.68 um the latch inputs rested at 0.83 V and took 13 ns at ss_cold
 
 * auto-zero phases
 * The stored offset is taken when AZ falls, so the preamplifier inputs swap
@@ -22,10 +22,10 @@ XZ3N azdb azd VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd
 * input switches
 * Every switch on the two inputs changes state while both inputs are still
 * held by the divider resets, so their charge never reaches a floating node.
-XSP g1 azdb INP VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, least load on TAP
-XSA g1 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ puts both gates on INN during AZ
-XSN g2 VDD_LV INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, matches XSP
-XSD g2 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XSA
+XSP g1 azdb INP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ minimum, least load on TAP; low threshold, as a standard NMOS passing the doubled screen's 0.65 V from 1.62 V at ss_cold barely conducts
+XSA g1 azd INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ puts both gates on INN during AZ
+XSN g2 VDD_LV INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ always on, matches XSP; a standard one left g2 20 mV above INN 30 ns after the tail's kick at ss_cold
+XSD g2 azd INN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XSA
 
 * preamplifier
 * The pair's n-well is at VDD_LV, not at the tail, so a side that is cut off
@@ -34,11 +34,11 @@ XSD g2 azd INN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.
 * That headroom (0.45 V above a 0 V input at ff_hot) caps the gain at 2 to 4.
 * The pair is kept small because the charge its gates give up between reset and
 * trip lands on TAP and REFS: at W = 16 um it moved the trip by 12 mV at ff_hot.
-XMT tail pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 10 uA, low saturation voltage for 0.66 V inputs at 1.62 V
+XMT tail pbias VDD_LV VDD_LV sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 $ 20 uA at tt, low saturation voltage for 0.66 V inputs at 1.62 V; with the loads halved it settles twice as fast as at 10 uA
 XM1 d1 g1 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ small, as its gate charge shifts the trip; 12 mV pair sigma, stored
 XM2 d2 g2 tail VDD_LV sky130_fd_pr__pfet_01v8_lvt w=8 l=0.35 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ matches XM1
-XL1 d1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode load, 0.17 to 0.33 V drop over the corners
-XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=5.2 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XL1
+XL1 d1 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ triode load, 0.25 to 0.45 V drop over the corners; at 5.2 um the output took 5.6 ns to settle at ss_hot, too slow for a supply level that crosses 0.95 VDD 6 ns before its strobe
+XL2 d2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.6 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ matches XL1
 
 * offset storage
 XC1 c1 d1 sky130_fd_pr__cap_mim_m3_1 w=8 l=8 $ 0.13 pF, about the latch input's gate; 0.24 pF settled too slowly behind the loads

@@ -12,6 +12,14 @@ source [file join [file dirname [info script]] procs.tcl]
 set kinds(n) sky130_fd_pr__nfet_01v8
 set kinds(p) sky130_fd_pr__pfet_01v8
 set kinds(lvt) sky130_fd_pr__pfet_01v8_lvt
+set kinds(nlvt) sky130_fd_pr__nfet_01v8_lvt
+set polarity(n) n
+set polarity(p) p
+set polarity(lvt) p
+set polarity(nlvt) n
+
+# The well a kind of device sits in: n or p
+proc polarity {kind} { return $::polarity($kind) }
 set pitch3 0.65
 set slots {}
 set columns {}
@@ -96,7 +104,7 @@ proc finger_x {name k} {
   return [expr {[strip_x $name $k] + ($dev($name,l) + 0.29) / 2.0}]
 }
 
-proc pad_offset {kind} { return [expr {$kind eq "n" ? 0.16 : 0.205}] }
+proc pad_offset {kind} { return [expr {[polarity $kind] eq "n" ? 0.16 : 0.205}] }
 
 # Index of a channel slot by the row above it (top for the first)
 proc channel_index {name} {
@@ -295,7 +303,7 @@ proc row_height {name} {
 proc group_kind {name} {
   global rowkind
   set k $rowkind($name)
-  return [expr {$k eq "lvt" ? "p" : $k}]
+  return [expr {$k eq "band" ? $k : [polarity $k]}]
 }
 
 # Stack the slots from the top edge down
@@ -344,7 +352,7 @@ proc draw_rows {} {
     set name [lindex $slots $i 1]
     foreach d $rowdevs($name) {
       set kind $dev($d,kind)
-      set shift [expr {$kind eq "n" ? 0.155 : 0.18}]
+      set shift [expr {[polarity $kind] eq "n" ? 0.155 : 0.18}]
       set w $dev($d,w)
       set y0 $rowy0($name)
       device $d $kinds($kind) $dev($d,x) [expr {$y0 + $w / 2.0 + $shift}] w $w l $dev($d,l) nf $dev($d,nf) guard 0 botc 0
@@ -418,33 +426,33 @@ start cmp
 set half 12.5
 
 # Place the bias
-row R0 n {XMR n 0.42 16 1 {VSS pbias} EN} {} {
-  {XMD n 0.42 4 1 {vb VSS} =0}
+row R0 n {XMR n 0.42 8 1 {VSS pbias} EN} {} {
+  {XMD n 0.42 2 1 {vb VSS} =0}
 } -2.4
 
 # Place the input switches, loads and the auto-zero NMOS
 row R1 n {} {
-  {XSA n 0.42 0.15 1 {INN g1} azd}
-  {XSP n 0.42 0.15 1 {g1 INP} azdb}
+  {XSA nlvt 0.42 0.15 1 {INN g1} azd}
+  {XSP nlvt 0.42 0.15 1 {g1 INP} azdb}
   {XZ1N n 0.42 0.15 1 {VSS azb} AZ}
-  {XL1 n 0.42 5.2 1 {d1 VSS} EN}
+  {XL1 n 0.42 2.6 1 {d1 VSS} EN}
   {XZ2N n 0.42 1 1 {azd VSS} azb}
 } {
-  {XSD n 0.42 0.15 1 {g2 INN} azd}
-  {XSN n 0.42 0.15 1 {INN g2} VDD_LV}
+  {XSD nlvt 0.42 0.15 1 {g2 INN} azd}
+  {XSN nlvt 0.42 0.15 1 {INN g2} VDD_LV}
   {XZ3N n 0.42 0.15 1 {azdb VSS} azd}
-  {XL2 n 0.42 5.2 1 {VSS d2} EN}
+  {XL2 n 0.42 2.6 1 {VSS d2} EN}
 }
 
 # Place the upper half of the pair quad with the tail and auto-zero PMOS
 row R2 p {XQA lvt 4 0.35 2 {d1 tail d2} {g1 g2}} {
-  {XMTA p 4 1 1 {tail VDD_LV} pbias}
+  {XMTA p 4 1 2 {tail VDD_LV tail} pbias}
   {XZ1P p 0.84 0.15 1 {azb VDD_LV} AZ}
   {XZ2P p 0.42 1 1 {VDD_LV azd} azb}
   {XZ3P p 0.84 0.15 1 {azdb VDD_LV} azd}
 } {
-  {XMTB p 4 1 1 {VDD_LV tail} pbias}
-  {XMB p 2 1 1 {pbias VDD_LV} =0}
+  {XMTB p 4 1 2 {VDD_LV tail VDD_LV} pbias}
+  {XMB p 4 1 1 {pbias VDD_LV} =0}
   {XMU p 0.42 0.15 1 {VDD_LV pbias} EN}
 }
 

@@ -5,7 +5,7 @@ import math
 
 import numpy as np
 
-K_NOMINAL = 0.0744
+K_NOMINAL = 0.0737
 
 # Specification's rows for a good part, in units of VDD
 SUPPLY_ROW = 0.95

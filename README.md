@@ -142,7 +142,7 @@ that run in the clean-clone CI run of commit b46a4ed.
 | fls | 2,038 um2 | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
 | ostack | 273 um2 | stack_resistance: M4 over M3 fully on | <= 130 ohm | 114.7 ohm (ss_hot) |
 | tdiv | 4,825 um2 | divider_ratio: the divider's ratio against its extracted value at tt | -0.75 to +0.75 % | +0.554 % (ss_cold) |
-| cmp | 2,071 um2 | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip | <= 9.5 ns | 9.00 ns (ss_hot) |
+| cmp | 2,088 um2 | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip | <= 9.5 ns | 6.00 ns (ss_hot) |
 
 The planted layout faults `latch_well_in_substrate` (fls's deep n-well left
 out) and `replica_on_tap` (the replica's REFS track run on into TAP's) are

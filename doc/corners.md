@@ -78,17 +78,18 @@ search steps by 0.5 % of the setting near it, so the errors are quantised to
 about 0.5 %. The comparator's own bench (`cmp_tb`) takes no VDD and was not
 run at these corners. The table is from `bash scripts/crossings.sh trip` with
 tdiv and cmp drawn and extracted (the rest of the circuit does not enter this
-bench) and the tester's k_nom of 0.0744.
+bench) and the tester's k_nom of 0.0737, with the comparator's 20 uA tail
+and low-threshold input switches.
 
 | Crossing | Supply screen error (%) | Doubled screen error (%) | Ground trip (x VDD) | Kickback (mV) |
 |---|---|---|---|---|
-| tt | 0.43 | 0.43 | 0.097 | 0.121 |
-| ss_cold_5v0 | -0.57 | -0.57 | 0.097 | 0.086 |
-| ff_hot_4v0 | 0.43 | 0.43 | 0.097 | 0.116 |
-| sf | 0.43 | 0.43 | 0.097 | 0.121 |
-| fs | -0.07 | -0.57 | 0.097 | 0.120 |
-| ff_passives_high | -0.07 | -1.07 | 0.097 | 0.134 |
-| ss_passives_low | 1.18 | 1.17 | 0.097 | 0.114 |
+| tt | 0.43 | -0.07 | 0.102 | 0.077 |
+| ss_cold_5v0 | -0.57 | -1.07 | 0.102 | 0.054 |
+| ff_hot_4v0 | 1.18 | 1.17 | 0.102 | 0.069 |
+| sf | -0.07 | -0.07 | 0.102 | 0.075 |
+| fs | 0.43 | 0.43 | 0.102 | 0.077 |
+| ff_passives_high | -0.07 | -0.07 | 0.107 | 0.082 |
+| ss_passives_low | 0.43 | 0.43 | 0.102 | 0.077 |
 
 Every crossing passed on these benches. The doubled phase lasts up to 31.72 ns
 at ff_passives_high and 28.11 ns at ss_passives_low, inside the 27 to 33 ns

@@ -241,7 +241,7 @@ Charge per element 134.9 pC (ff_hot, the largest of the corners), peak current 1
 With TE high, the test sequencer fires three reference pulses through the
 pulser, strobes the comparator once on each level against the tester's VREF,
 and shifts out three pass flags. The tester sets VREF to k_nom times the
-setting before each pulse (k_nom = 0.0744, the drawn divider's ratio) and
+setting before each pulse (k_nom = 0.0737, from the trip bench at tt) and
 paces each pulse with a rising edge on TDI. All edges below are TCK rising
 edges, 10 ns apart. TDI is sampled on the rising edge and TDO changes on the
 falling edge.
@@ -347,31 +347,31 @@ gives the flag count.
 ## Test screens
 
 The tester compares each level against VREF = k_nom x setting, with k_nom =
-0.0744. That value comes from the trip bench at tt on the drawn and
-extracted test channel: with the earlier 0.075 the supply and doubled
-screens' median trip errors of 20 mismatch samples lay at +0.43 to +1.17 %
-(the search's 0.5 % steps), and the model's divider bench on the same
-netlist gives a ratio of 0.07430 with 0.76 mV of TAP-minus-REFS injection
-and the comparator's -1 to -1.4 mV mean offset, together the same trip as
-k = 0.0744. With 0.0744 the median errors at tt are +0.43 % (supply and
-doubled) and 0.0972 VDD (ground), within one step of the search
-(`signoff sim signoff/pulser.toml trip --corner tt`).
+0.0737. That value comes from the trip bench at tt on the drawn and
+extracted test channel: with the earlier 0.0744 every one of 20 mismatch
+samples put the supply and doubled screens at +1.175 % (between the
+search's +1 and +2 % steps), and TAP minus REFS at the strobes, read by
+hand from the same bench at tt without mismatch (TAP and REFS saved at each
+strobe) and interpolated between steps, crosses zero at +0.89 % (supply) and +0.98 % (doubled). The comparator's preamplifier
+pair takes channel charge from REFS and gives less back to TAP as TAP
+leaves ground, which lowers the ratio seen at the strobe by about 0.9 %
+below the divider's own 0.07497. With 0.0737 the trip bench at tt gives
+-0.57 to +0.43 % (supply) and -0.07 to +0.43 % (doubled) over 20 samples
+and 0.097 to 0.107 VDD (ground)
+(`signoff sim signoff/pulser.toml trip --corner tt --samples 20`).
 
 The trip-point figures in the characteristics table come from the trip
 bench, which simulates the drawn divider and comparator extracted, with the
 pulser's output resistance and real edges, at every corner with 20
 mismatch samples, and searches each trip point in steps of 0.5 % near the
-setting (1 % further out). In the clean-clone CI run of commit b46a4ed every
-trip error lies within -0.57 and +1.18 % against the specification's 3 %,
-except one doubled-screen sample at ss_cold and 5.0 V (+4.17 %), which
-stands open in the pending list. The comparator stores its offset
+setting (1 % further out). The comparator stores its offset
 before each pulse; its comparator bench (`make sweep`, `signoff sim
 signoff/pulser.toml cmp_tb --corner tt --samples 20`, drawn and extracted)
-gives a stored offset of -1.01 mV mean and 1.00 mV sigma at a 0.03 V
-common mode and -1.13 mV mean and 0.81 mV sigma at 0.66 V, against a 1.5 mV
-sigma budget, and a noise of about 0.21 mV rms, an estimate from `.noise` (a
+gives a stored offset of +0.86 mV mean and 0.65 mV sigma at a 0.03 V
+common mode and +0.86 mV mean and 0.64 mV sigma at 0.66 V, against a 1.5 mV
+sigma budget, and a noise of about 0.24 mV rms, an estimate from `.noise` (a
 clocked circuit has no transient noise in ngspice). The comparator decides
-within 9.0 ns at ss_hot at 1 mV past its trip (row cmp_decision), and the
+within 6.0 ns at ss_hot at 1 mV past its trip (row cmp_decision), and the
 sequencer samples CMP_OUT 10 ns after each strobe.
 
 ### Long doubled phases
@@ -384,10 +384,10 @@ under the longest passing value at your corner:
 
 | Corner | Droop at 4.0 / 4.5 / 5.0 V (V/us) | Longest T2 that passes the doubled screen (ns) |
 |---|---|---|
-| tt | 0.55 / 0.61 / 0.68 | 620 |
-| ss_cold | 0.47 / 0.52 / 0.58 | 980 |
-| ss_hot | 0.46 / 0.52 / 0.57 | 970 at 4.0 V, 980 above |
-| ff_hot | 0.65 / 0.74 / 0.82 | 380 |
+| tt | 0.55 / 0.61 / 0.68 | 640 at 4.0 V, 730 above |
+| ss_cold | 0.47 / 0.52 / 0.58 | 1080 at 4.0 V, 1090 above |
+| ss_hot | 0.46 / 0.52 / 0.57 | 1080 at 4.0 V, 1090 above |
+| ff_hot | 0.65 / 0.74 / 0.82 | 390 |
 
 These come from the model (`make sweep`, `doc/sweep.md`), which carries the
 leakage as a conductance from OUT to VDD measured by its load bench at each
@@ -406,15 +406,16 @@ settings 0.95, 1.75 and 0.10 VDD. A part is bad when its own pulse misses a
 row of the specification: supply level under 0.95 VDD at the end of T1,
 doubled peak under 1.80 VDD, or ground level over 0.10 VDD 30 ns into
 ground. The full tables are in `doc/sweep.md`, made by `make sweep` (1,680
-model runs on the grid and a bisection of the longest T2, 32 minutes on 4
-workers while other runs shared the machine). At the reference shape
+model runs on the grid and a bisection of the longest T2, 22 minutes on 4
+workers, with k_nom 0.0737 and the comparator's 20 uA tail, while other
+runs shared the machine for part of it). At the reference shape
 (T1 = T2 = 30 ns) the model predicts no escape and no overkill at 4.0, 4.5
 and 5.0 V. Short phases are where the screen is weak. With T1 of 15 ns Cf
 does not charge fully, and at 5.0 V 41 % of parts are bad, of which
-17,066 ppm escape. With T2 of 10 ns the doubled strobe comes before the
-level settles and overkill reaches 42 % at 4.0 V, and with T2 of 500 ns or
-more the droop takes good parts under the doubled screen (5 % overkill at
-500 ns, all parts at 1000 ns). Program T1 of 25 ns or more and T2 between
+42,302 ppm escape. With T2 of 10 ns the doubled strobe comes before the
+level settles and overkill reaches 41 % at 4.0 V, and with T2 of 500 ns or
+more the droop takes good parts under the doubled screen (1.3 % overkill at
+500 ns and 4.0 V, all parts at 1000 ns). Program T1 of 25 ns or more and T2 between
 25 and 300 ns for the screen.
 
 ![Escapes and overkill](plots/sweep.png)
@@ -487,7 +488,7 @@ capacitors are mirrored about one axis with AZ on that axis, the StrongARM
 pair is one interdigitated row with end dummies, and each mirrored pair has
 tracks of equal length. Extracted, TAP and REFS each carry about 81 fF to
 VSS, OUT couples 0.23 fF to TAP and none to REFS, and the comparator's
-storage nodes c1 and c2 carry 20.5 and 20.7 fF.
+storage nodes c1 and c2 carry 20.6 fF each.
 
 | Cell | Area | Drawn |
 |---|---|---|
@@ -495,11 +496,11 @@ storage nodes c1 and c2 carry 20.5 and 20.7 fF.
 | fls | 2,038 um2 | yes |
 | ostack | 273 um2 | yes |
 | tdiv | 4,825 um2 | yes |
-| cmp | 2,071 um2 | yes |
+| cmp | 2,088 um2 | yes |
 | decode | about 1,800 um2 | no, estimate |
 | ls_hv (three) | about 1,700 um2 | no, estimate |
 | nov | about 6,400 um2 | no, estimate |
-| element | about 44,900 um2 | 35,006 um2 drawn |
+| element | about 44,900 um2 | 35,023 um2 drawn |
 
 Drawn areas are LVS's figures from `signoff run signoff/core.toml`. The
 undrawn blocks are estimated from their device counts at the drawn cells'
@@ -519,7 +520,7 @@ ss_cold, ss_hot and ff_hot:
 | fls | latch_hold: GPB below CT 22 ns into the doubled phase | <= 0.5 V | 0.0141 V (ff_hot) |
 | ostack | stack_resistance: M4 over M3 fully on | <= 130 ohm | 114.7 ohm (ss_hot) |
 | tdiv | divider_ratio: ratio against its extracted value at tt (0.074974), divider alone | -0.75 to +0.75 % | +0.554 % (ss_cold) |
-| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 9.00 ns (ss_hot) |
+| cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 6.00 ns (ss_hot) |
 
 ![Core and test channel layout](plots/layout.png)
 

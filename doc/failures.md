@@ -450,25 +450,72 @@ put 0.27 fF between DIV_RST and TAP against 0.15 fF to REFS, so the reset's
 edge moved TAP more than REFS. DIV_RST now stops 0.27 um short of TAP's
 descent, which leaves 0.17 and 0.15 fF.
 
-## Open: first supply strobe in test mode at ss_hot
+## Supply strobe in test mode at ss_hot: preamplifier too slow
 
-Whole-circuit test mode at ss_hot with the drawn comparator: the first
-frame's supply flag reads fail on a good part (OUT at 0.9908 VDD at the
-strobe), while the second frame's reads pass. The schematic comparator read
-three passes there. The first strobe after CMP_EN first rises is the one
-that fails, as in the earlier entry "First test frame after EN", and the
-decision bench shows c1 still 54 mV short of vb at the end of the first AZ
-at ss_hot. The longer XMD of the entry above did not cure it either. Not yet tried: a
-longer first AZ, or a faster vb through a larger bias current while EN is
-high.
+Whole-circuit test mode at ss_hot with the drawn comparator: the supply flag
+read fail on a good part in both frames (OUT at 0.9908 VDD at the strobe,
+against a 0.95 VDD setting). An earlier reading of this run took it for the
+first strobe after CMP_EN alone; saving the comparator's nodes showed
+otherwise. Cause: after AZ the pair sees TAP held at ground by the reset
+and steers its whole tail into one load; at ss_hot and 4.0 V OUT crosses
+0.95 VDD only 6.5 ns before the strobe, and the preamplifier's outputs,
+0.42 by 5.2 um triode loads of about 70 kohm on about 0.1 pF, settle with
+a 5.6 ns time constant, so d1 - d2 still had the wrong sign (+25 mV at
++12.7 mV input). Fix: loads halved to 2.6 um and the tail doubled to 16 um
+(20 uA at tt), same drop and gain, half the time constant; the same run
+then gave -19 mV at the strobe and three passes in each frame. Tried on the
+way (extracted netlist edited by hand, same run): loads halved alone gave
+-12 mV, one third of 5.2 um alone -11 mV (gain near 1).
 
-## Open: one doubled-screen outlier at ss_cold, 5.0 V
+## Bias too slow for the first AZ after CMP_EN
+
+Decision bench (`cmp_decide`) after the tail was doubled: at ss_hot the
+bisected trip ran to the 5 mV end of its search and CMP_OUT read low at
+every strobe. The latch inputs sat at 0.80 V, not at vb: pbias, fed 2.5 uA
+by the 16 um reference, took 110 ns to settle after EN with the larger tail
+mirror on it, longer than the bench's first AZ (EN to the end of AZ in
+98 ns; the sequencer allows 140 ns at a 10 ns TCK), so vb was still
+rising when the storage switches opened. Fix: the reference shortened to
+8 um (about 5 uA) and its mirror widened to 4 um, so pbias settles in about
+40 ns; the decision time at ss_hot fell to 5.1 ns.
+
+## Doubled screen at ss_cold, 5.0 V: the always-on input switch
 
 Trip bench with the drawn test channel, ss_cold at VDD 5.0 V and VDD_LV
-1.62 V: mismatch sample 4 of 20 puts the doubled screen's trip at +4.17 %
-against the 3 % limit, where the others lie within -0.57 and +0.43 %. The
-trip is taken from the count of failing strobes, so a few wrong or late
-decisions above the trip shift it by several steps. The doubled screen's
-common mode (0.65 V at TAP) sits at the edge of the pair's input range at
-1.62 V, where the drawn comparator is slowest. The decisions of that sample
-were not yet read strobe by strobe.
+1.62 V: mismatch sample 4 of 20 put the doubled screen's trip at +4.17 %
+against the 3 % limit, the others within -0.57 and +0.43 %. Read strobe by
+strobe (nodes saved, run under signoff's own ngspice start-up file, without
+which the same deck drew other mismatch and gave +0.43 %): the pair's tail
+jumps 0.5 V when TAP rises from ground, couples through M2's gate onto g2,
+and XSN, a standard NMOS passing the 0.65 V common mode from a 1.62 V gate
+at 0 C, barely conducts, so g2 sat 60 mV above REFS and still 21 mV above it
+30 ns later, at the strobe. Fix: the four input switches are low-threshold
+NMOS; sample 4 then trips at -0.07 % and all 20 lie within -0.57 and
++0.43 %.
+
+## Storage nodes above VDD_LV at ff_hot
+
+After the tail and the reference were doubled, the trip bench at ff_hot
+moved the doubled screen to -2.81 % (sigma 0.61 %). Cause: vb, set by a
+0.42 by 4 um diode, sat 0.2 V below VDD_LV at every corner (1.77 V at
+ff_hot), and while TAP is held at ground d1 rises by the load drop (0.5 V
+at ff_hot), carrying c1 to 2.25 V, above the storage switch's n-well at
+1.98 V, so c1 lost charge through XW1 and the stored offset was wrong by
+about 60 mV at the latch. Fix: XMD shortened to 2 um, vb now 0.43 to 0.58 V
+below VDD_LV (1.18 to 1.40 V), so c1 stays below VDD_LV at every corner.
+The latch is slower at the lower common mode (6.0 ns at ss_hot, 5.5 ns at
+ss_cold, against 9.5 ns) and the ff_hot doubled trip came back to +2.17 %
+for all 20 samples, a systematic shift shared by every corner.
+
+## Pair's channel charge moves k
+
+With the tail at 20 uA the trip bench at tt put every sample of the supply
+and doubled screens at +1.175 % (k_nom 0.0744). The comparator's own
+crossing (c1 = c2) fell within 0.1 % of TAP = REFS, so the shift lies in
+TAP and REFS: M1 turns from fully on to balanced and M2 from off to
+balanced when TAP leaves ground, and the pair's larger channel charge at
+20 uA leaves TAP lower and REFS higher, by 6.8 of the 7.5 mV trip error at a
+0.66 V reference in the comparator bench at tt. Interpolating the
+strobes' TAP - REFS at tt (nominal) gives +0.89 % (supply) and +0.98 %
+(doubled); the tester's k_nom is now 0.0737, and the trip bench at tt gives
+-0.57 to +0.43 % over 20 samples.
