@@ -50,7 +50,7 @@ mode the sequencer holds S3 until TE falls.
 ## Results
 
 The figures below come from `make test` (`signoff run signoff/pulser.toml`)
-in the clean-clone CI run of commit b46a4ed. Benches that simulate the whole pulser use the drawn
+in the clean-clone CI run of commit b6d6b52. Benches that simulate the whole pulser use the drawn
 core (boot, fls and ostack) and the drawn test channel (tdiv and cmp) extracted by Magic
 with capacitance only, and the schematic of the drive path (junction areas and estimated
 wire loads). The trip bench simulates the drawn divider and comparator extracted. The
@@ -74,11 +74,11 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 | fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 9.519 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.876 x VDD | yes | ss_cold sample 5 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | wrong states of the floating shifter's outputs over three pulses | <= 0  | 0  | yes | ss_cold sample 1 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| output-referred trip point of the supply-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 4 | configured | signoff run signoff/pulser.toml |
-| output-referred trip point of the doubled-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 15 | configured | signoff run signoff/pulser.toml |
-| output-referred trip point of the ground screen, set at 0.1 x VDD | >= 0.05 and <= 0.15 x VDD | 0.08723 x VDD | yes | ff_hot sample 10 | configured | signoff run signoff/pulser.toml |
+| output-referred trip point of the supply-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 2 | configured | signoff run signoff/pulser.toml |
+| output-referred trip point of the doubled-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 6 | configured | signoff run signoff/pulser.toml |
+| output-referred trip point of the ground screen, set at 0.1 x VDD | >= 0.05 and <= 0.15 x VDD | 0.1171 x VDD | yes | ff_hot sample 3 | configured | signoff run signoff/pulser.toml |
 | energy from both supplies per reference pulse | <= 0.6 nJ | 0.5866 nJ | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.3352 uA | yes | ff_hot temp=70 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.3353 uA | yes | ff_hot temp=70 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | model's doubled peak against the transistors' at the same corner | >= -2 and <= 2 % | -0.3048 % | yes | ss_hot | model against boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | failed checks of the self-checking bench against the sequencer's model | <= 0  | 0  | yes | tt | RTL in Icarus | signoff run signoff/pulser.toml |
 | unknown output values after reset in Icarus | <= 0  | 0  | yes | tt | RTL in Icarus | signoff run signoff/pulser.toml |
@@ -88,20 +88,20 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 | worst setup slack at the fast corner, 100 MHz, 5 % derate | >= 0 ns | 2.264 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
 | worst hold slack at the fast corner, 5 % derate | >= 0 ns | 0.1451 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
 | largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.031 V | no | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3835 V | no | ss_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3832 V | no | ss_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1832 V | yes | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | largest gate-to-any-terminal voltage of any device at 5.0 V, with each case's last ground phase held as the datasheet asks: 0.3 V of margin to the rating | <= 5.2 V | 5.195 V | yes | ss_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | fall from the doubled level (90 % of the peak) to 10 % of the peak, with 2 ns of margin to the specification's 12 ns | <= 10 ns | 9.519 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | supply phase at OUT (0.5 VDD up to the lift's 1.5 VDD crossing) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 28.84 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | doubled phase at OUT (1.5 VDD up to 1.5 VDD down) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 29.58 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| supply-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -0.5693 % | yes | ss_cold vdd=5.0 sample 1 | configured | signoff run signoff/pulser.toml |
-| doubled-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | 4.165 % | no | ss_cold vdd=5.0 sample 4 | configured | signoff run signoff/pulser.toml |
-| ground screen's trip point at 5.0 V, VDD_LV 1.62 V | >= 0.05 and <= 0.15 x VDD | 0.0922 x VDD | yes | ss_cold vdd=5.0 sample 10 | configured | signoff run signoff/pulser.toml |
-| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.3352 uA | yes | ff_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| pass flags read from TDO in the first test frame after an I1-only pulse, whole pulser with the sequencer in Icarus (3 = all right for a good part) | >= 3  | 2  | no | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| supply-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.068 % | yes | ss_cold vdd=5.0 sample 9 | configured | signoff run signoff/pulser.toml |
+| doubled-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.068 % | yes | ss_cold vdd=5.0 sample 2 | configured | signoff run signoff/pulser.toml |
+| ground screen's trip point at 5.0 V, VDD_LV 1.62 V | >= 0.05 and <= 0.15 x VDD | 0.09719 x VDD | yes | ss_cold vdd=5.0 sample 9 | configured | signoff run signoff/pulser.toml |
+| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.3353 uA | yes | ff_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| pass flags read from TDO in the first test frame after an I1-only pulse, whole pulser with the sequencer in Icarus (3 = all right for a good part) | >= 3  | 3  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | second test frame with the doubled screen's reference at k_nom x 2.0 VDD, above any good level (1 = its flag reads fail) | >= 1  | 1  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| OUT over VDD at the supply screen's strobe in the first test frame, on the TCK edge where S1 falls | >= 0.99 x VDD | 0.9908 x VDD | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest OUT over VDD while DIV_RST is high in either test frame | <= 0.1 x VDD | 0.005274 x VDD | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT over VDD at the supply screen's strobe in the first test frame, on the TCK edge where S1 falls | >= 0.99 x VDD | 0.9912 x VDD | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest OUT over VDD while DIV_RST is high in either test frame | <= 0.1 x VDD | 0.005269 x VDD | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | OUT's least value as it floats for receive after one reference pulse whose ground phase is held at least 0.7 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.2266 V | yes | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | OUT's least value as it floats for receive after a 4-cycle burst whose last ground phase is held at least 2.0 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.1848 V | yes | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 
@@ -134,7 +134,7 @@ interdigitated with end dummies.
 `make layout` writes the GDS to `build/layout/`, and `signoff run
 signoff/core.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen)
 and one row per block on the extracted netlist. The figures below come from
-that run in the clean-clone CI run of commit b46a4ed.
+that run in the clean-clone CI run of commit b6d6b52.
 
 | Cell | Area | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
@@ -191,7 +191,7 @@ draws the layout. Three commands cover daily work:
 
 ```
 make pulse   # simulates the reference pulse at tt, prints its figures, writes doc/plots/pulse_tt.png
-make layout  # draws boot, fls and ostack into build/layout/
+make layout  # draws boot, fls, ostack, tdiv and cmp into build/layout/
 make test    # measurement tests, the layout, then signoff run on every configuration, then signoff/pending
 ```
 
@@ -226,14 +226,13 @@ it after the sign-off.
 
 ## CI time
 
-Run times of `bash .ci/run` on a clean clone of commit b46a4ed with an empty
-HOME, on an 8-core machine, one thread per ngspice run: 1551 s of wall time,
-over the 25-minute aim, because the trip bench's runs take about 42 s each
-on the extracted test channel. The table below is from the earlier run of
-commit 4fa9b0f (schematic test channel); in the run of b46a4ed the pulser's
-runs add up to about 10,200 CPU-seconds, 71 % of the 14,400 that 8 cores
-give in 30 minutes, with the trip bench at 120 runs of about 42 s (about
-5,000 CPU-seconds).
+Run times of `bash .ci/run` on a clean clone of commit b6d6b52 with an empty
+HOME, on an 8-core machine, one thread per ngspice run: 1487 s of wall time,
+just under the 25-minute aim. In that run the pulser's runs add up to about
+9,900 CPU-seconds, 69 % of the 14,400 that 8 cores give in 30 minutes, with
+the trip bench at 120 runs of about 42 s (about 5,100 CPU-seconds) on the
+extracted test channel. The table below is from the earlier run of commit
+4fa9b0f (schematic test channel).
 
 | Configuration or fault | Bench | Runs | Seconds a run | Run seconds |
 |---|---|---|---|---|
