@@ -107,7 +107,7 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 
 <!-- results end -->
 
-The reference pulse at tt, from `make pulse` (drawn core extracted, the other blocks schematic, before the test channel was drawn). GPB follows OUT in
+The reference pulse at tt, from `make pulse` on a clean clone of commit 0899a7e (core and test channel extracted, the drive path schematic). GPB follows OUT in
 the doubled phase, so it hides OUT there.
 
 ![Reference pulse at tt](doc/plots/pulse_tt.png)
