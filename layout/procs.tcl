@@ -97,6 +97,20 @@ proc gate_bar {name} {
   rect metal1 $dev($name,gx1) $dev($name,gy1) $dev($name,gx2) $dev($name,gy2)
 }
 
+# Contact a ring's tap along its centre lines and cover it in metal1
+proc ring_metal {x1 y1 x2 y2} {
+  set h 0.085
+  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
+  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
+  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
+  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
+  set m 0.115
+  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
+  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
+  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+}
+
 # Draw a tap ring on centre lines, with metal1 over it
 proc ring {kind x1 y1 x2 y2} {
   setbox $x1 $y1 $x2 $y2
@@ -109,11 +123,6 @@ proc ring {kind x1 y1 x2 y2} {
       set x2 [expr {$x2 + 0.03}]; set y2 [expr {$y2 + 0.03}]
     }
   }
-  set h 0.085
-  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
-  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
   # Widen a p+ ring, else its thick-oxide marker is under the 0.6 um minimum width
   set d 0.3
   set diff [expr {$kind eq "psub" ? "mvpsd" : "mvnsd"}]
@@ -122,27 +131,14 @@ proc ring {kind x1 y1 x2 y2} {
   rect $diff [expr {$x1 - $d}] [expr {$y2 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
   rect $diff [expr {$x1 - $d}] [expr {$y1 - $d}] [expr {$x1 + $d}] [expr {$y2 + $d}]
   rect $diff [expr {$x2 - $d}] [expr {$y1 - $d}] [expr {$x2 + $d}] [expr {$y2 + $d}]
-  set m 0.115
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+  ring_metal $x1 $y1 $x2 $y2
 }
 
 # Draw a thin-oxide tap ring on centre lines, with metal1 over it
 proc thin_ring {kind x1 y1 x2 y2} {
   setbox $x1 $y1 $x2 $y2
   if {$kind eq "psub"} { sky130::subconn_guard_draw } else { sky130::nwell_draw }
-  set h 0.085
-  mcon [expr {$x1 - $h}] [expr {$y1 + 0.3}] [expr {$x1 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x2 - $h}] [expr {$y1 + 0.3}] [expr {$x2 + $h}] [expr {$y2 - 0.3}] vert
-  mcon [expr {$x1 + 0.3}] [expr {$y1 - $h}] [expr {$x2 - 0.3}] [expr {$y1 + $h}]
-  mcon [expr {$x1 + 0.3}] [expr {$y2 - $h}] [expr {$x2 - 0.3}] [expr {$y2 + $h}]
-  set m 0.115
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y1 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y2 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x1 - $m}] [expr {$y1 - $m}] [expr {$x1 + $m}] [expr {$y2 + $m}]
-  rect metal1 [expr {$x2 - $m}] [expr {$y1 - $m}] [expr {$x2 + $m}] [expr {$y2 + $m}]
+  ring_metal $x1 $y1 $x2 $y2
 }
 
 # Run a metal3 track, and drop terminals to it in metal2
