@@ -23,7 +23,7 @@ $(PACKAGES): requirements.txt
 $(CORE_GDS) &: layout/core.tcl layout/procs.tcl
 	$(DRAW) layout/core.tcl
 
-build/layout/%.gds: layout/%.tcl layout/procs.tcl
+build/layout/%.gds: layout/%.tcl layout/procs.tcl layout/channels.tcl
 	$(DRAW) $<
 
 pulse: $(GDS) $(PACKAGES)
