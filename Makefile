@@ -5,7 +5,8 @@ VENV := build/venv
 PYTHON := $(VENV)/bin/python3
 PACKAGES := $(VENV)/.installed
 CORE_GDS := build/layout/boot.gds build/layout/fls.gds build/layout/ostack.gds
-GDS := $(CORE_GDS) build/layout/tdiv.gds build/layout/cmp.gds
+DRIVE_GDS := build/layout/decode.gds build/layout/ls_hv.gds
+GDS := $(CORE_GDS) $(DRIVE_GDS) build/layout/tdiv.gds build/layout/cmp.gds
 DRAW = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 # The sign-off benches run python3 from PATH, so the project's environment goes first.
 SIGNOFF_PATH = PATH="$(abspath $(VENV)/bin):$$PATH"
@@ -19,7 +20,7 @@ $(PACKAGES): requirements.txt
 	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
 	touch $@
 
-# Drawn core and test channel, once for the targets that need them
+# Drawn core, drive path and test channel, once for the targets that need them
 $(CORE_GDS) &: layout/core.tcl layout/procs.tcl
 	$(DRAW) layout/core.tcl
 
@@ -34,7 +35,7 @@ measure-test: $(PACKAGES)
 	$(PYTHON) -m pytest -q tests/cases
 
 layout:
-	for script in core tdiv cmp; do $(DRAW) layout/$$script.tcl || exit 1; done
+	for script in core decode ls_hv tdiv cmp; do $(DRAW) layout/$$script.tcl || exit 1; done
 
 # KLayout's Python module lies with the kit's tools, not in the venv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)

@@ -307,7 +307,9 @@ proc group_kind {name} {
 }
 
 # Stack the slots from the top edge down
-proc plan_heights {} {
+# A dict of minimum gaps by channel, where given, replaces the gaps kept
+# between rows of unlike wells and at the two ends.
+proc plan_heights {{minimum ""}} {
   global slots ntracks pitch3 sloty rowy0 rowtop
   set y 0.0
   set sloty(0) $y
@@ -318,8 +320,12 @@ proc plan_heights {} {
       set n $ntracks($i)
       set next [expr {$i + 1 < [llength $slots] ? [lindex $slots [expr {$i + 1}] 1] : ""}]
       set gap [expr {$n > 0 ? ($n - 1) * $pitch3 + 0.85 : 1.25}]
-      if {$prev ne "" && $next ne "" && [group_kind $prev] ne [group_kind $next]} { set gap [expr {max($gap, 2.0)}] }
-      if {$prev eq "" || $next eq ""} { set gap [expr {max($gap, 1.5)}] }
+      if {$minimum ne ""} {
+        if {[dict exists $minimum $i]} { set gap [expr {max($gap, [dict get $minimum $i])}] }
+      } else {
+        if {$prev ne "" && $next ne "" && [group_kind $prev] ne [group_kind $next]} { set gap [expr {max($gap, 2.0)}] }
+        if {$prev eq "" || $next eq ""} { set gap [expr {max($gap, 1.5)}] }
+      }
       set sloty($i) [expr {$y - 0.4}]
       set y [expr {$y - $gap}]
     } else {

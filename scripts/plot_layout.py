@@ -1,4 +1,4 @@
-"""Layout plot of the core and the test channel"""
+"""Layout plot of the core, the drive path and the test channel"""
 import os
 import sys
 
@@ -11,7 +11,8 @@ lyp = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky13
 
 # Read the drawn cells into one layout
 layout = db.Layout()
-for cell in ("boot", "fls", "ostack", "tdiv", "cmp"):
+DRIVE = ("decode", "ls_hv", "ls_hv", "ls_hv")
+for cell in ("boot", "fls", "ostack", "tdiv", "cmp") + tuple(sorted(set(DRIVE))):
     print(f"reading {built}/{cell}.gds")
     layout.read(f"{built}/{cell}.gds")
 
@@ -28,6 +29,13 @@ for name in ("fls", "ostack"):
     cb = cell.dbbox()
     top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - cb.left, y - cb.top)))
     x += cb.width() + 15
+
+# Place the drive path beside them, the shifters abutted
+for name in DRIVE:
+    cell = layout.cell(name)
+    cb = cell.dbbox()
+    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans(x - cb.left, y - cb.top)))
+    x += cb.width() + (0 if name == "ls_hv" else 15)
 
 # Place the test channel beside boot, tdiv above cmp
 x = box.right * unit + 20
