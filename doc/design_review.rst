@@ -2,13 +2,14 @@ Design review
 =============
 
 This table follows the plan's design review (findings DR-1 to DR-16), a
-second reading of the plan and the specification (cases R2-1 to R2-3), and
-the review of the first cut (findings DR-17 to DR-27), the whole-circuit
-test-mode run with the sequencer (cases R3-1 and R3-2), and the review of
-the extracted core and of the plan's new parts (findings DR-28 to DR-32). Each
-entry gives the failing case, its severity, the fix in this design and the run
-that covers it now. "Pending" means the part or the run does not exist yet, and
-the item stands in ``signoff/pending``.
+second reading of the plan and the specification (cases R2-1 to R2-3), the
+review of the first cut (findings DR-17 to DR-27), the whole-circuit
+test-mode run with the sequencer (cases R3-1 and R3-2), the review of the
+extracted core and of the plan's new parts (findings DR-28 to DR-32), and
+the review of the element under its own CMUT (findings DR-33 to DR-37). Each
+entry gives the failing case, its severity, the fix in this design and the
+run that covers it now. "Pending" means the part or the run does not exist
+yet, and the item stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -267,9 +268,10 @@ the item stands in ``signoff/pending``.
      - The divider's Ct and Cb units share a centroid among themselves, only
        VSS-plated units face the OUT plate and the midpoints, and the
        replica sits beside them; k_nom comes from the extracted trip run.
-     - Pending: the test channel (tdiv and cmp) is not drawn yet, so the trip
-       rows are schematic figures (``test_channel_drawn`` in
-       ``signoff/pending``).
+     - tdiv's own row divider_ratio in ``signoff/core.toml``, and the trip
+       rows of ``signoff/pulser.toml`` on the extracted test channel at
+       every corner with 20 samples; k_nom 0.0737 from the extracted trip
+       run at tt.
    * - DR-31
      - A full shape sweep of about 9,500 model runs would take CI past its
        share of the time budget.
@@ -287,6 +289,60 @@ the item stands in ``signoff/pending``.
      - p_pp is the on-axis far-field pressure at 4.5 mm, with face pressure
        printed beside it; T1, T2 and T3 run up to 120 ns.
      - Pending, as DR-31 (``acoustic_output`` in ``signoff/pending``).
+   * - DR-33
+     - A generated cap_mim_m3_2 unit over a generated cap_mim_m3_1 unit: each
+       unit's contact column lifts its bottom plate one metal up, so CB's
+       met3 lands on the CT met4 plate. Magic's DRC is clean and the
+       extraction shorts Cf.
+     - breaks every limit
+     - Cf's two-layer stack is drawn with plain paint, met3 joined to met5
+       only at the array's edge through met4 CB islands, no via4 on CT but
+       at OUT's pad; a two-unit stack goes through LVS before the array.
+     - Pending: the element's tile is not drawn yet (``element_tile`` in
+       ``signoff/pending``). The tile's LVS, top plate first, and its
+       extracted Cf in the pulse bench's peak at every corner will cover it.
+   * - DR-34
+     - The divider's 16 units of 10 um take about 2,420 um2 with their
+       spacing, over half of the strip beside Cf, so the tile overruns
+       10,000 um2 by 2,600 to 4,600 um2.
+     - misses the area aim
+     - The tile's area is the drawn, density-checked layout's, against an
+       aim of 10,000 um2; the bound from the density rule is about
+       12,900 um2 with today's divider and about 10,300 um2 with 5 um units.
+     - Pending, as DR-33. The tile's area from LVS and an area goal that
+       stays pending with its best figure and records while missed.
+   * - DR-35
+     - Coupling under the CB plate is about 0.1 fF per um of minimum met2
+       track. 20 um of a node held by about 100 kohm (ls_hv's Y) under CB
+       takes about 5 uA at the lift and passes the 5.2 V gate aim.
+     - margin
+     - Weakly held nodes (ls_hv's X and Y, GW, GX, SETONB, SETON, SETOFF,
+       nov's delay and stack nodes) stay out of Cf's shadow or run on met1
+       under a grounded met2 shield; the GW logic and the latch's set and
+       reset devices move beside Cf. In the drawn level shifter X and Y
+       already run on short columns of their own with VSS between them.
+     - Pending, as DR-33. The stress bench on the extracted tile at 5.0 V at
+       every corner, vg_max_v and the device it names; rows gate_stress and
+       gate_margin.
+   * - DR-36
+     - A rail droop of R I N^2 / 2 counts one rail and the wrong sum; the
+       far element of a row of N sees r N (N + 1) in series with its
+       charging chain, about 77 ohm for 16 tiles, a loss of 0.01 to
+       0.02 VDD at the peak rather than 0.26 VDD.
+     - breaks a figure's meaning
+     - The datasheet gives r per tile and the far element's peak for a row
+       of 4 (four extracted tiles on rail resistors) and 16 (the model with
+       R_chain + r N (N + 1)).
+     - Pending, as DR-33. The four-tile run and the model's row figure.
+   * - DR-37
+     - The kit's density deck allows at most 60 % metal on li1 to met4 and
+       76 % on met5. Cf's single met3 plate alone is 52.5 % of a 100 by
+       100 um tile, and with the test channel met3 reaches about 74 %.
+     - breaks a kit rule
+     - Cf in both MIM layers; everything else on met3 and met4 within the
+       remaining share; rails on met5.
+     - Pending, as DR-33. The tile and its 2 by 2 array in
+       ``signoff/core.toml`` with the density deck.
    * - R2-1
      - Ground phase: with OUT, CT and CB at 0 the latch is unpowered and
        GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD

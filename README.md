@@ -50,10 +50,10 @@ mode the sequencer holds S3 until TE falls.
 ## Results
 
 The figures below come from `make test` (`signoff run signoff/pulser.toml`)
-in the clean-clone CI run of commit b6d6b52. Benches that simulate the whole pulser use the drawn
-core (boot, fls and ostack) and the drawn test channel (tdiv and cmp) extracted by Magic
-with capacitance only, and the schematic of the drive path (junction areas and estimated
-wire loads). The trip bench simulates the drawn divider and comparator extracted. The
+in the clean-clone CI run of commit COMMIT. Benches that simulate the whole pulser use the drawn
+core (boot, fls and ostack), the drawn decoder and level shifters, and the drawn test channel
+(tdiv and cmp), extracted by Magic with capacitance only, and the schematic of nov (junction
+areas given). The trip bench simulates the drawn divider and comparator extracted. The
 model row compares the model with the pulse deck at each corner, the
 sequencer's rows come from its RTL in Icarus and from the routed netlist of
 the stock flow, and the test-mode rows from the whole pulser with the
@@ -130,6 +130,13 @@ and TAP and REFS leave side by side between VSS shields. The comparator's
 preamplifier pair is a cross-coupled quad, its loads, switches and storage
 capacitors are mirrored about one axis, and the StrongARM pair is
 interdigitated with end dummies.
+
+The decoder and the level shifter are drawn by `layout/decode.tcl` and
+`layout/ls_hv.tcl` with the same row and channel router
+(`layout/channels.tcl`), each about 25 um tall for the strip beside Cf. The
+shifter is one 6.6 um wide cell that abuts itself three times, with its
+weakly held X and Y on their own short columns, a VSS column between them.
+nov is not drawn yet (see `signoff/pending`).
 
 `make layout` writes the GDS to `build/layout/`, and `signoff run
 signoff/core.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen)

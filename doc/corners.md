@@ -94,3 +94,29 @@ and low-threshold input switches.
 Every crossing passed on these benches. The doubled phase lasts up to 31.72 ns
 at ff_passives_high and 28.11 ns at ss_passives_low, inside the 27 to 33 ns
 rows but wider spread than at the sign-off corners.
+
+## Gate stress at the cold crossings
+
+The stress bench was run at 5.0 V and 0 C at the skewed and fast processes,
+where nodes kicked past a rail are largest, with `CORNERS=sf_cold_5v0,fs_cold_5v0,ff_cold_5v0
+bash scripts/crossings.sh stress`. Every block but nov is drawn and extracted
+(nov from its schematic), with the decoder and the level shifters drawn. The
+sign-off corners' figures are from `signoff sim signoff/pulser.toml stress
+--corner tt,ss_cold,ss_hot,ff_hot` on the same circuit. The worst device of
+the drive path and of the decoder and shifters alone are given beside the
+whole pulser's.
+
+| Corner | Largest gate voltage | Device (terminals) | Drive path's worst | Decoder and shifters' worst |
+|---|---|---|---|---|
+| tt | 5.189 V | boot's MGP (G2B to GX) | 5.178 V, nov's XSRP (SENSE to VDD) | 5.127 V, ls_d's MP1 (Y to VDD) |
+| ss_cold | 5.183 V | boot's MGP (G2B to GX) | 5.178 V, nov's XRI2 (READY_S_B to VSS) | 5.084 V, ls_g's MP1 (Y to VDD) |
+| ss_hot | 5.195 V | boot's MGK (SETON to CB) | 5.174 V, nov's XCPSL1 (SETON_LOW_SLOW to VSS) | 5.099 V, ls_g's MP1 (Y to VDD) |
+| ff_hot | 5.195 V | boot's MGK (SETON to CB) | 5.191 V, nov's XSN (VDD to OUT) | 5.167 V, ls_g's MP1 (Y to VDD) |
+| sf_cold_5v0 | 5.186 V | nov's XNAB1 (GPAB_PRE to VSS) | the same | 5.124 V, ls_d's MP1 (Y to VDD) |
+| fs_cold_5v0 | 5.191 V | nov's XCPSL1 (SETON_LOW_SLOW to VSS) | the same | 5.113 V, ls_d's MP1 (Y to VDD) |
+| ff_cold_5v0 | 5.186 V | nov's XSN (VDD to OUT) | the same | 5.151 V, ls_g's MP1 (Y to VDD) |
+
+Every gate stays at 5.2 V or less. In the shifters the worst gate is MP1's:
+Y, its gate, dips below VSS as MN2 turns off, while its source is at VDD.
+Extracted with the sizes now drawn it reaches 5.167 V at ff_hot, where the
+schematic shifter had given 5.193 V.

@@ -110,8 +110,12 @@ The figures come from the release benches (`benches/release_pulse.sp` and
 schematic), run with `signoff sim signoff/pulser.toml release_pulse
 release_burst --corner C --at vdd=5.0` at every corner. Each steps the last
 ground width across one 120 ns period of the ring in 10 ns steps and keeps
-the worst release. The no-hold figures come from the same decks with the
-hold set to 30 and 60 ns. The least holds found at ff_hot were 0.46 and
+the worst release. The no-hold figures come from the same decks at tt and 5.0 V with
+the hold set to 30 ns, so the last ground phase steps from 30 to 140 ns
+(`signoff sim signoff/pulser.toml release_pulse --corner tt --samples 0 --at
+vdd=5.0 --at hold_pulse=3e-8`, and `release_burst` with `hold_burst`), run on
+the circuit of commit 885b1ec, with the decoder and the level shifters drawn
+and extracted; the worst release came after 80 ns of ground in both. The least holds found at ff_hot were 0.46 and
 1.54 us at the bench's own release phases, and 0.55 and 1.58 us for any
 phase, so the stated holds carry margin. The rows release_pulse and
 release_burst hold OUT at or above -0.3 V in `signoff run
@@ -493,6 +497,17 @@ tracks of equal length. Extracted, TAP and REFS each carry about 81 fF to
 VSS, OUT couples 0.23 fF to TAP and none to REFS, and the comparator's
 storage nodes c1 and c2 carry 20.6 fF each.
 
+The drive path's decoder and level shifters are drawn by `layout/decode.tcl`
+and `layout/ls_hv.tcl` with the comparator's row and channel router
+(`layout/channels.tcl`). Each is one cell about 25 um tall, to fit the strip
+beside Cf in the element's tile. decode is four rows of single-finger 1.8 V
+devices, each NMOS under its PMOS, with the pins on metal4 at its top and
+bottom edges. ls_hv is 6.6 um wide, so the three shifters abut with their
+rails in line. Its X and Y, the weakly held nodes, have their own columns
+with a VSS column between them, and IN and INB stay in the top channels,
+away from them. nov is not drawn yet, and the benches simulate its
+schematic.
+
 | Cell | Area | Drawn |
 |---|---|---|
 | boot | 25,799 um2 | yes |
@@ -500,22 +515,22 @@ storage nodes c1 and c2 carry 20.6 fF each.
 | ostack | 273 um2 | yes |
 | tdiv | 4,825 um2 | yes |
 | cmp | 2,088 um2 | yes |
-| decode | about 1,800 um2 | no, estimate |
-| ls_hv (three) | about 1,700 um2 | no, estimate |
+| decode | 375 um2 | yes |
+| ls_hv (three) | 538 um2 (179 um2 each) | yes |
 | nov | about 6,400 um2 | no, estimate |
-| element | about 44,900 um2 | 35,023 um2 drawn |
+| element | about 42,400 um2 | 35,936 um2 drawn |
 
-Drawn areas are LVS's figures from `signoff run signoff/core.toml`. The
-undrawn blocks are estimated from their device counts at the drawn cells'
-density, routing included: about 40 um2 a device (the drawn comparator has
-35 um2 for each of its devices, its storage capacitors apart), for decode's
-44 devices, ls_hv's 14 (each of three) and nov's 161. The element is far from the 100 by 100 um tile of an
-array element; Cf alone, as one MIM layer, takes most of boot.
+Drawn areas are LVS's figures from `signoff run signoff/core.toml`. nov is
+estimated from its device count at the drawn cells' density, routing
+included: about 40 um2 a device (the drawn comparator has 35 um2 for each of
+its devices, its storage capacitors apart). The element is far from the 100
+by 100 um tile of an array element; Cf alone, as one MIM layer, takes most of
+boot.
 
-DRC (KLayout and Magic) has no error and LVS matches for all five cells in
-`signoff run signoff/core.toml`, run by `make test` in the checkout of the
-drawn test channel. Each drawn cell has a row there on its own, worst over tt,
-ss_cold, ss_hot and ff_hot:
+DRC (KLayout and Magic) has no error and LVS matches for all seven drawn
+cells in `signoff run signoff/core.toml`, run by `make test` in the
+clean-clone CI run named in the README. Each drawn cell has a row there on
+its own, worst over tt, ss_cold, ss_hot and ff_hot:
 
 | Cell | Row | Limit | Extracted |
 |---|---|---|---|
@@ -524,10 +539,12 @@ ss_cold, ss_hot and ff_hot:
 | ostack | stack_resistance: M4 over M3 fully on | <= 130 ohm | 114.7 ohm (ss_hot) |
 | tdiv | divider_ratio: ratio against its extracted value at tt (0.074974), divider alone | -0.75 to +0.75 % | +0.554 % (ss_cold) |
 | cmp | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip, slower of 0.03 and 0.66 V | <= 9.5 ns | 6.00 ns (ss_hot) |
+| decode | decode_spread: spread of the six pin-to-request delays, into the three shifters | <= 0.2 ns | 0.055 ns (ss_cold) |
+| ls_hv | shifter_skew: rise delay against fall delay, OUT loaded by nov's request gates | <= 1.0 ns | 0.576 ns (ss_hot) |
 
-![Core and test channel layout](plots/layout.png)
+![Core, drive path and test channel layout](plots/layout.png)
 
-The plot is made by `make layout-plot`: boot at the top left, fls and ostack below it, tdiv and then cmp to its right.
+The plot is made by `make layout-plot`: boot at the top left, fls, ostack, decode and the three abutted shifters below it, tdiv and then cmp to its right.
 
 ## Known limits
 

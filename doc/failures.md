@@ -519,3 +519,44 @@ balanced when TAP leaves ground, and the pair's larger channel charge at
 strobes' TAP - REFS at tt (nominal) gives +0.89 % (supply) and +0.98 %
 (doubled); the tester's k_nom is now 0.0737, and the trip bench at tt gives
 -0.57 to +0.43 % over 20 samples.
+
+## Drawn shifter: slow fall from wiring on X
+
+ls_tb on the first drawn ls_hv, extracted: the shifter's fall delay (IN
+falling to OUT falling) went from 1.11 to 1.82 ns at ss_hot and its rise stayed
+near 0.6 ns, so the two delays differed by 1.21 ns against the 1.0 ns row. OUT
+falls only once X rises through MP1, a 0.42 by 1 um PMOS, and the drawn X
+carries 7.4 fF of wiring on top of its gates. MP1's channel went from 1 to
+0.5 um, MN1 and MN2 (and the leaker, a third finger of the same device) from 2
+to 3 um, so MN1 still overpowers MP1 from 1.62 V at the fs corner, 0 C and
+5.0 V, and XNO from 0.5 to 1 um, which lowers OUT's switching point so that the
+slow rise of X is met early. The difference is now 0.36 to 0.58 ns over the
+four corners, extracted.
+
+## Drawn decoder: minimum-length fingers
+
+The first drawn decode shared diffusion between minimum-length fingers. For
+nf above 1 with l under 0.26 um, Magic's generator alternates the gate
+contacts between the top and the bottom of the row, while the row router takes
+every gate from the top: Magic found 816 metal1 spacing errors and LVS shorted
+ports. Every decode device is drawn with one finger.
+
+## Drawn nov over the energy limit (open)
+
+Pulse bench at tt with a first drawn nov extracted (decode and ls_hv from
+their schematics): the energy row read 0.6015 nJ, over 0.6, the fall took
+8.7 ns instead of 7.1, the three delays spread over 1.8 ns instead of 0.5, and
+the stress bench found GPAB_PRE kicked to 5.214 V at 5.0 V. The drawn cell, 90
+by 38 um from the row and channel router, carries 0.50 pF of wiring. A drive
+bench run with the wiring removed from the extracted netlist gives back the
+schematic's energy within 0.7 pJ, so the 15 pJ is wiring, spread over many
+nets (REQ_D_HOLD, G1 and SETON carry the most). Splitting nov's supply by
+group showed where its own 22 pJ a pulse goes: 6.9 pJ in XDD, whose
+twice-minimum output inverter conducts through both devices while its 7 ns RC
+node crosses, 7.5 pJ driving G1 and 4.0 pJ driving GPAB. A long-channel first
+stage in the delay element cut XDD to 2.0 pJ and the pulse energy by 5.3 pJ,
+but in XSD, whose short resistor gives a fast edge, the channel charge of
+that stage's PMOS kicked its output 0.38 V past VDD at 5.0 V (5.385 V on the
+next gate), and a gate load of 1 by 1 um only brought it to 5.31 V. nov stays
+simulated from its schematic until the delay element is reworked and nov is
+drawn with less wiring.
