@@ -48,9 +48,9 @@ ROWS = [
     ("testmode", "passes", "Right flags of a good part in test mode", "of 3", "", "core"),
 ]
 SOURCE = {
-    "core": "every block extracted",
+    "core": "every block but nov extracted",
     "channel": "tdiv, cmp extracted",
-    "model": "model against every block extracted",
+    "model": "model against every block but nov extracted",
 }
 
 
@@ -155,7 +155,7 @@ def stress_places(spec_folder, datasheet_path):
             lines.append(f"| {corner} | {what} | {value} V | {device} | {float(when):.1f} ns |")
             found += 1
     lines += ["", "From the stress bench's post script (`benches/measure.py stress`) in the run folder of "
-              "`signoff run signoff/pulser.toml`; every block extracted (devices named x0, x1 "
+              "`signoff run signoff/pulser.toml`; every block but nov extracted (devices named x0, x1 "
               "and so on by Magic). Made by `make datasheet`.", "", STRESS_END]
     replace_section(datasheet_path, STRESS_BEGIN, STRESS_END, lines, "datasheet_tables")
     return found > 0
@@ -179,7 +179,7 @@ def decoupling(spec_folder, datasheet_path):
                      f"| {number(capacitance * 1e9)} nF |")
     lines += ["", f"Charge per element {number(charge)} pC ({corner}, the largest of the corners), peak current "
               f"{number(current)} mA (the largest of the corners), from the pulse bench in the run folder of "
-              "`signoff run signoff/pulser.toml` (every block extracted). Made by "
+              "`signoff run signoff/pulser.toml` (every block but nov extracted). Made by "
               "`make datasheet` (`scripts/datasheet_tables.py`).", "", SUPPLY_END]
     replace_section(datasheet_path, SUPPLY_BEGIN, SUPPLY_END, lines, "datasheet_tables")
     return True

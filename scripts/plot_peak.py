@@ -72,7 +72,7 @@ def main(pulse_folder, model_folder, png_path):
     axis.axhline(1.8, color="k", linestyle="--", linewidth=0.8)
     axis.set_xlabel("VDD (V)")
     axis.set_ylabel("doubled peak / VDD")
-    axis.set_title("Doubled peak at tt: transistors (every block extracted) and model")
+    axis.set_title("Doubled peak at tt: transistors (every block but nov extracted) and model")
     axis.grid(True, alpha=0.3)
     axis.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.0, 0.5))
     figure.tight_layout()

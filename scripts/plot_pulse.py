@@ -27,7 +27,7 @@ def main(data_path, png_path):
         axis.plot((time[window] - start) * 1e9, column[name][window], label=label)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
-    axis.set_title("Reference pulse, tt, every block extracted")
+    axis.set_title("Reference pulse, tt, every block but nov extracted")
     axis.grid(True, alpha=0.3)
     axis.legend(loc="upper right")
     figure.tight_layout()
