@@ -50,7 +50,7 @@ mode the sequencer holds S3 until TE falls.
 ## Results
 
 The figures below come from `make test` (`signoff run signoff/pulser.toml`)
-in the clean-clone CI run of commit COMMIT. Benches that simulate the whole pulser use the drawn
+in the clean-clone CI run of commit 5d465e9. Benches that simulate the whole pulser use the drawn
 core (boot, fls and ostack), the drawn decoder and level shifters, and the drawn test channel
 (tdiv and cmp), extracted by Magic with capacitance only, and the schematic of nov (junction
 areas given). The trip bench simulates the drawn divider and comparator extracted. The
@@ -63,23 +63,23 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 
 | Figure | Limit | Value | Met | Where | From | Run |
 |---|---|---|---|---|---|---|
-| three reference pulses give supply, doubled and ground levels (1 = all right) | >= 1  | 1  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| three reference pulses give supply, doubled and ground levels at every corner | >= 1  | 1  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| first pulse after the supplies ramp up from zero: floating shifter and well start right | >= 1  | 1  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| doubled peak over VDD on the reference shape, least of three pulses | >= 1.8 x VDD | 1.85 x VDD | yes | ff_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest gate-to-any-terminal voltage of any device through three pulses at 5.0 V | <= 5.5 V | 5.195 V | yes | ss_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest drain-source, junction or well voltage of any device through three pulses at 5.0 V | <= 10.5 V | 9.399 V | yes | ss_cold vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| doubling step, 10 to 90 %, slowest of three pulses | <= 8 ns | 1.692 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| stretch: doubling step, 10 to 90 % | <= 5 (stretch) ns | 1.692 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 9.519 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.876 x VDD | yes | ss_cold sample 5 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| wrong states of the floating shifter's outputs over three pulses | <= 0  | 0  | yes | ss_cold sample 1 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| three reference pulses give supply, doubled and ground levels (1 = all right) | >= 1  | 1  | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| three reference pulses give supply, doubled and ground levels at every corner | >= 1  | 1  | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| first pulse after the supplies ramp up from zero: floating shifter and well start right | >= 1  | 1  | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubled peak over VDD on the reference shape, least of three pulses | >= 1.8 x VDD | 1.851 x VDD | yes | ff_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest gate-to-any-terminal voltage of any device through three pulses at 5.0 V | <= 5.5 V | 5.195 V | yes | ss_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest drain-source, junction or well voltage of any device through three pulses at 5.0 V | <= 10.5 V | 9.4 V | yes | ss_cold vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubling step, 10 to 90 %, slowest of three pulses | <= 8 ns | 1.693 ns | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: doubling step, 10 to 90 % | <= 5 (stretch) ns | 1.693 ns | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| fall from the doubled level (90 % of the peak) to 10 % of the peak | <= 12 ns | 9.529 ns | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| every mismatch run reaches 1.75 x VDD | >= 1.75 x VDD | 1.876 x VDD | yes | ss_cold sample 40 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| wrong states of the floating shifter's outputs over three pulses | <= 0  | 0  | yes | ss_cold sample 1 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | output-referred trip point of the supply-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 2 | configured | signoff run signoff/pulser.toml |
 | output-referred trip point of the doubled-level screen against its setting | >= -3 and <= 3 % | 1.175 % | yes | ff_hot sample 6 | configured | signoff run signoff/pulser.toml |
 | output-referred trip point of the ground screen, set at 0.1 x VDD | >= 0.05 and <= 0.15 x VDD | 0.1171 x VDD | yes | ff_hot sample 3 | configured | signoff run signoff/pulser.toml |
-| energy from both supplies per reference pulse | <= 0.6 nJ | 0.5866 nJ | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.3353 uA | yes | ff_hot temp=70 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| model's doubled peak against the transistors' at the same corner | >= -2 and <= 2 % | -0.3048 % | yes | ss_hot | model against boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| energy from both supplies per reference pulse | <= 0.6 nJ | 0.5905 nJ | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| stretch: current from both supplies between pulses at 70 C | <= 1 (stretch) uA | 0.3354 uA | yes | ff_hot temp=70 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| model's doubled peak against the transistors' at the same corner | >= -2 and <= 2 % | -0.305 % | yes | ss_hot | model against boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | failed checks of the self-checking bench against the sequencer's model | <= 0  | 0  | yes | tt | RTL in Icarus | signoff run signoff/pulser.toml |
 | unknown output values after reset in Icarus | <= 0  | 0  | yes | tt | RTL in Icarus | signoff run signoff/pulser.toml |
 | violations after detailed routing in the kit's stock OpenROAD flow | <= 0  | 0  | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
@@ -87,27 +87,27 @@ sequencer in Icarus. The worst value over the row's corners and mismatch samples
 | worst hold slack at the slow corner, 5 % derate | >= 0 ns | 0.3063 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
 | worst setup slack at the fast corner, 100 MHz, 5 % derate | >= 0 ns | 2.264 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
 | worst hold slack at the fast corner, 5 % derate | >= 0 ns | 0.1451 ns | yes | tt | routed sequencer, OpenROAD | signoff run signoff/pulser.toml |
-| largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.031 V | no | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3832 V | no | ss_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1832 V | yes | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest gate-to-any-terminal voltage of any device at 5.0 V, with each case's last ground phase held as the datasheet asks: 0.3 V of margin to the rating | <= 5.2 V | 5.195 V | yes | ss_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| fall from the doubled level (90 % of the peak) to 10 % of the peak, with 2 ns of margin to the specification's 12 ns | <= 10 ns | 9.519 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| supply phase at OUT (0.5 VDD up to the lift's 1.5 VDD crossing) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 28.84 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| doubled phase at OUT (1.5 VDD up to 1.5 VDD down) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 29.58 ns | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest voltage across any MIM capacitor at 5.0 V, the kit's valid MIM range | <= 5 V | 5.031 V | no | ff_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest forward bias at 5.0 V of a p+ source or drain into its n-well, an n+ into an isolated p-well, or that p-well (CB) into its deep n-well (CT) | <= 0.3 V | 0.3832 V | no | ss_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| CB below VSS on the fall at 5.0 V | <= 0.3 V | 0.1832 V | yes | ff_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest gate-to-any-terminal voltage of any device at 5.0 V, with each case's last ground phase held as the datasheet asks: 0.3 V of margin to the rating | <= 5.2 V | 5.195 V | yes | ss_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| fall from the doubled level (90 % of the peak) to 10 % of the peak, with 2 ns of margin to the specification's 12 ns | <= 10 ns | 9.529 ns | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| supply phase at OUT (0.5 VDD up to the lift's 1.5 VDD crossing) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 28.74 ns | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| doubled phase at OUT (1.5 VDD up to 1.5 VDD down) for a programmed 30 ns, farthest of three pulses | >= 27 and <= 33 ns | 30.58 ns | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 | supply-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.068 % | yes | ss_cold vdd=5.0 sample 9 | configured | signoff run signoff/pulser.toml |
 | doubled-level screen's trip point at 5.0 V, VDD_LV 1.62 V | >= -3 and <= 3 % | -1.068 % | yes | ss_cold vdd=5.0 sample 2 | configured | signoff run signoff/pulser.toml |
 | ground screen's trip point at 5.0 V, VDD_LV 1.62 V | >= 0.05 and <= 0.15 x VDD | 0.09719 x VDD | yes | ss_cold vdd=5.0 sample 9 | configured | signoff run signoff/pulser.toml |
-| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.3353 uA | yes | ff_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| pass flags read from TDO in the first test frame after an I1-only pulse, whole pulser with the sequencer in Icarus (3 = all right for a good part) | >= 3  | 3  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| second test frame with the doubled screen's reference at k_nom x 2.0 VDD, above any good level (1 = its flag reads fail) | >= 1  | 1  | yes | tt | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| OUT over VDD at the supply screen's strobe in the first test frame, on the TCK edge where S1 falls | >= 0.99 x VDD | 0.9912 x VDD | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| largest OUT over VDD while DIV_RST is high in either test frame | <= 0.1 x VDD | 0.005269 x VDD | yes | ss_hot | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| OUT's least value as it floats for receive after one reference pulse whose ground phase is held at least 0.7 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.2266 V | yes | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
-| OUT's least value as it floats for receive after a 4-cycle burst whose last ground phase is held at least 2.0 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.1848 V | yes | ff_hot vdd=5.0 | boot, cmp, fls, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| larger of a settled off state and a settled ground phase at every corner: no DC path from VDD through the well switch to OUT | <= 10 uA | 0.3354 uA | yes | ff_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| pass flags read from TDO in the first test frame after an I1-only pulse, whole pulser with the sequencer in Icarus (3 = all right for a good part) | >= 3  | 3  | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| second test frame with the doubled screen's reference at k_nom x 2.0 VDD, above any good level (1 = its flag reads fail) | >= 1  | 1  | yes | tt | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT over VDD at the supply screen's strobe in the first test frame, on the TCK edge where S1 falls | >= 0.99 x VDD | 0.9903 x VDD | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| largest OUT over VDD while DIV_RST is high in either test frame | <= 0.1 x VDD | 0.005271 x VDD | yes | ss_hot | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT's least value as it floats for receive after one reference pulse whose ground phase is held at least 0.7 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.2267 V | yes | ff_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
+| OUT's least value as it floats for receive after a 4-cycle burst whose last ground phase is held at least 2.0 us, worst over one 120 ns period of release phase | >= -0.3 V | -0.1848 V | yes | ff_hot vdd=5.0 | boot, cmp, decode, fls, ls_hv, ostack, tdiv extracted, rest schematic | signoff run signoff/pulser.toml |
 
 <!-- results end -->
 
-The reference pulse at tt, from `make pulse` on a clean clone of commit 0899a7e (core and test channel extracted, the drive path schematic). GPB follows OUT in
+The reference pulse at tt, from `make pulse` on a clean clone of commit 5d465e9 (every block but nov extracted). GPB follows OUT in
 the doubled phase, so it hides OUT there.
 
 ![Reference pulse at tt](doc/plots/pulse_tt.png)
@@ -141,7 +141,7 @@ nov is not drawn yet (see `signoff/pending`).
 `make layout` writes the GDS to `build/layout/`, and `signoff run
 signoff/core.toml` checks DRC (KLayout and Magic), LVS (Magic and netgen)
 and one row per block on the extracted netlist. The figures below come from
-that run in the clean-clone CI run of commit b6d6b52.
+that run in the clean-clone CI run of commit 5d465e9.
 
 | Cell | Area | Row | Limit | Worst, extracted |
 |---|---|---|---|---|
@@ -150,14 +150,16 @@ that run in the clean-clone CI run of commit b6d6b52.
 | ostack | 273 um2 | stack_resistance: M4 over M3 fully on | <= 130 ohm | 114.7 ohm (ss_hot) |
 | tdiv | 4,825 um2 | divider_ratio: the divider's ratio against its extracted value at tt | -0.75 to +0.75 % | +0.554 % (ss_cold) |
 | cmp | 2,088 um2 | cmp_decision: strobe to CMP_OUT at 1 mV past the comparator's trip | <= 9.5 ns | 6.00 ns (ss_hot) |
+| decode | 375 um2 | decode_spread: spread of the six pin-to-request delays | <= 0.2 ns | 0.055 ns (ss_cold) |
+| ls_hv | 179 um2 | shifter_skew: the shifter's rise delay against its fall delay | <= 1.0 ns | 0.576 ns (ss_hot) |
 
 The planted layout faults `latch_well_in_substrate` (fls's deep n-well left
 out) and `replica_on_tap` (the replica's REFS track run on into TAP's) are
 caught by LVS.
 
-![Core and test channel layout](doc/plots/layout.png)
+![Core, drive path and test channel layout](doc/plots/layout.png)
 
-The plot is made from the built GDS by `make layout-plot` (KLayout's Python); boot is at the top left, fls and ostack below it, and tdiv and then cmp to its right.
+The plot is made from the built GDS by `make layout-plot` (KLayout's Python); boot is at the top left, fls, ostack, decode and the three abutted shifters below it, and tdiv and then cmp to its right.
 
 ## Test sequencer
 
@@ -233,13 +235,15 @@ it after the sign-off.
 
 ## CI time
 
-Run times of `bash .ci/run` on a clean clone of commit b6d6b52 with an empty
-HOME, on an 8-core machine, one thread per ngspice run: 1487 s of wall time,
-just under the 25-minute aim. In that run the pulser's runs add up to about
-9,900 CPU-seconds, 69 % of the 14,400 that 8 cores give in 30 minutes, with
-the trip bench at 120 runs of about 42 s (about 5,100 CPU-seconds) on the
-extracted test channel. The table below is from the earlier run of commit
-4fa9b0f (schematic test channel).
+Run times of `bash .ci/run` on a clean clone of commit 5d465e9 with an empty
+HOME, on an 8-core machine, one thread per ngspice run: 2134 s of wall time,
+over the 25-minute aim; `make pulse` on a second clone shared the machine
+for its first minutes. In that run the pulser's runs add up to about 14,400
+CPU-seconds, all the 14,400 that 8 cores give in 30 minutes: the stress runs
+took 381 s each against 93 s for one run alone on an idle machine with the
+drive path from its schematic, and the extracted shifters and decoder added
+about a third to the stress bench's time on their own. The table below is
+from the earlier run of commit 4fa9b0f (schematic test channel).
 
 | Configuration or fault | Bench | Runs | Seconds a run | Run seconds |
 |---|---|---|---|---|
