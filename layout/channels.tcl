@@ -174,10 +174,13 @@ proc column {net x s1 s2} {
 }
 
 # Give each net that spans channels or reaches a pin its column
-proc plan_columns {pins fixed lo hi} {
+# With longest_first, the nets that cross the most channels are placed first,
+# so the short ones near the middle leave them room.
+proc plan_columns {pins fixed lo hi {longest_first 0}} {
   global netchannels term colx columns slots
   foreach {net x s1 s2} $fixed { column $net $x $s1 $s2 }
   set last [expr {[llength $slots] - 1}]
+  set wanted {}
   foreach net [lsort [array names netchannels]] {
     if {[info exists colx($net)]} continue
     set chans [lsort -integer [dict keys $netchannels($net)]]
@@ -189,7 +192,12 @@ proc plan_columns {pins fixed lo hi} {
     set sum 0.0
     set n 0
     foreach c $chans { foreach t $term($c) { if {[lindex $t 0] eq $net} { set sum [expr {$sum + [lindex $t 1]}]; incr n } } }
-    column $net [free_column $net [expr {$sum / $n}] $s1 $s2 $lo $hi] $s1 $s2
+    lappend wanted [list $net [expr {$sum / $n}] $s1 $s2 [expr {$s2 - $s1}]]
+  }
+  if {$longest_first} { set wanted [lsort -integer -decreasing -index 4 [lsort -real -index 1 $wanted]] }
+  foreach w $wanted {
+    lassign $w net centre s1 s2
+    column $net [free_column $net $centre $s1 $s2 $lo $hi] $s1 $s2
   }
 }
 

@@ -5,33 +5,6 @@ file mkdir $out
 source [file join [file dirname [info script]] procs.tcl]
 source [file join [file dirname [info script]] channels.tcl]
 
-# Give the columns their places, the longest first
-# plan_columns takes the nets by name, and the short ones it puts near the
-# middle first leave no room for the nets that cross every channel.
-proc pack_columns {pins fixed lo hi} {
-  global netchannels term slots
-  set last [expr {[llength $slots] - 1}]
-  foreach {net x s1 s2} $fixed { column $net $x $s1 $s2 }
-  set wanted {}
-  foreach net [array names netchannels] {
-    if {[lsearch -exact $fixed $net] >= 0} continue
-    set chans [lsort -integer [dict keys $netchannels($net)]]
-    set s1 [lindex $chans 0]
-    set s2 [lindex $chans end]
-    if {[dict exists $pins $net]} {
-      if {[dict get $pins $net] eq "top"} { set s1 0 } else { set s2 $last }
-    } elseif {[llength $chans] < 2} continue
-    set sum 0.0
-    set n 0
-    foreach c $chans { foreach t $term($c) { if {[lindex $t 0] eq $net} { set sum [expr {$sum + [lindex $t 1]}]; incr n } } }
-    lappend wanted [list $net [expr {$sum / $n}] $s1 $s2 [expr {$s2 - $s1}]]
-  }
-  foreach w [lsort -integer -decreasing -index 4 [lsort -real -index 1 $wanted]] {
-    lassign $w net centre s1 s2
-    column $net [free_column $net $centre $s1 $s2 $lo $hi] $s1 $s2
-  }
-}
-
 start decode
 
 # Place the input inverters and the merging NANDs, each NMOS under its PMOS
@@ -113,7 +86,7 @@ collect_terminals
 set last [expr {[llength $slots] - 1}]
 set fixed [list VSS -$half 0 $last VDD_LV $half 0 $last]
 set pins {I1 top S1 top I2 top S2 top I3 top S3 top REQ_S bottom REQ_D bottom REQ_G bottom}
-pack_columns $pins $fixed [expr {-$half + 1.0}] [expr {$half - 1.0}]
+plan_columns $pins $fixed [expr {-$half + 1.0}] [expr {$half - 1.0}] 1
 for {set c 0} {$c < [llength $slots]} {incr c 2} { plan_tracks $c }
 plan_heights
 foreach c [lsort -integer [array names ntracks]] { puts "channel $c: $ntracks($c) tracks" }
