@@ -235,15 +235,16 @@ it after the sign-off.
 
 ## CI time
 
-Run times of `bash .ci/run` on a clean clone of commit 5d465e9 with an empty
-HOME, on an 8-core machine, one thread per ngspice run: 2134 s of wall time,
-over the 25-minute aim; `make pulse` on a second clone shared the machine
-for its first minutes. In that run the pulser's runs add up to about 14,400
-CPU-seconds, all the 14,400 that 8 cores give in 30 minutes: the stress runs
-took 381 s each against 93 s for one run alone on an idle machine with the
-drive path from its schematic, and the extracted shifters and decoder added
-about a third to the stress bench's time on their own. The table below is
-from the earlier run of commit 4fa9b0f (schematic test channel).
+Run times of `bash .ci/run` on a clean clone of commit dc2d9a4 with an empty
+HOME, on an idle 8-core machine, one thread per ngspice run: 2016 s of wall
+time, over the 25-minute aim. In that run the pulser's runs add up to about
+13,400 CPU-seconds, 93 % of the 14,400 that 8 cores give in 30 minutes: the
+trip bench takes 6,200 of them (120 runs of about 51 s), the pulse bench
+2,200 (44 runs of 51 s), and the release bursts, 415 s a run, set the tail.
+A stress run takes 179 s here; alone on an idle machine with the drive path
+from its schematic it took 93 s, and the extracted shifters and decoder add
+about a third to it on their own. The table below is from the earlier run
+of commit 4fa9b0f (schematic test channel).
 
 | Configuration or fault | Bench | Runs | Seconds a run | Run seconds |
 |---|---|---|---|---|
