@@ -5,8 +5,9 @@ This table follows the plan's design review (findings DR-1 to DR-16), a
 second reading of the plan and the specification (cases R2-1 to R2-3), the
 review of the first cut (findings DR-17 to DR-27), the whole-circuit
 test-mode run with the sequencer (cases R3-1 and R3-2), the review of the
-extracted core and of the plan's new parts (findings DR-28 to DR-32), and
-the review of the element under its own CMUT (findings DR-33 to DR-37). Each
+extracted core and of the plan's new parts (findings DR-28 to DR-32), the
+review of the element under its own CMUT (findings DR-33 to DR-37), and
+a second reading of the stated forward-bias figure (finding DR-38). Each
 entry gives the failing case, its severity, the fix in this design and the
 run that covers it now. "Pending" means the part or the run does not exist
 yet, and the item stands in ``signoff/pending``.
@@ -343,6 +344,12 @@ yet, and the item stands in ``signoff/pending``.
        remaining share; rails on met5.
      - Pending, as DR-33. The tile and its 2 by 2 array in
        ``signoff/core.toml`` with the density deck.
+   * - DR-38
+     - The stress sequence runs no burst, and its forward-bias scan reads no
+       n+ into the substrate; both hide cases over 0.3 V.
+     - unmeasured hazard
+     - None yet; the datasheet's Known limits name both.
+     - Pending (``well_forward`` in ``signoff/pending``).
    * - R2-1
      - Ground phase: with OUT, CT and CB at 0 the latch is unpowered and
        GPBB sits near 0 V, so an MWb gated by GPBB conducts from NW (at VDD

@@ -13,3 +13,18 @@ def replace_section(path, begin, end, lines, who):
     if not end_marker:
         sys.exit(f"{who}: the generated section of {path} has no end")
     Path(path).write_text(head + "\n".join(lines) + tail)
+
+
+def unmet_rows(path="signoff/pending"):
+    """Rows that the sign-off run meets only on a netlist that leaves a load out, as {row: reason}.
+
+    signoff/pending lists them under the key spec:NAME, which names no signoff
+    configuration, so the documents mark them not met beside the run's figure."""
+    rows = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        key, _, reason = line.strip().partition(" ")
+        if key.startswith("spec:"):
+            rows[key.removeprefix("spec:")] = reason.strip()
+    return rows

@@ -14,9 +14,9 @@ production tester screen the three levels against a reference.
 Figures in this datasheet come from the runs named beside them. Each says
 whether it comes from the model, the schematic, or the extracted layout. The
 high-voltage core (boot, fls and ostack) and the test channel (tdiv and cmp)
-are drawn in Magic and extracted with capacitance only; the drive path
-(decode, ls_hv and nov) is simulated from its schematics with junction areas
-and estimated wire loads.
+are drawn in Magic and extracted with capacitance only, and so are decode
+and ls_hv of the drive path. nov is simulated from its schematic with
+junction areas and no wire load.
 
 ## Pins
 
@@ -76,7 +76,7 @@ its outputs low and the comparator draws no current.
 | T1 for a full supply level (reference shape) | 30 | | | ns |
 | Load | | 2 pF in parallel with 0.4 pF, 0.92 mH and 2 kohm in series | | |
 | Ground hold before OUT is released, after one pulse (bench CMUT) | 0.7 | | | us |
-| Ground hold before OUT is released, after a burst of up to four cycles (bench CMUT) | 2.0 | | | us |
+| Ground hold before OUT is released, after a burst of up to four cycles (bench CMUT); such a burst fails the 0.3 V forward-bias limit (Known limits) | 2.0 | | | us |
 
 Either supply may come up first. The sign-off runs bring VDD up first (the
 harder order for the floating latch), and a crossing run brought VDD_LV up
@@ -107,7 +107,7 @@ much less.
 | Case, VDD 5.0 V | Ground hold | Least OUT after the release, worst corner | Least OUT with no hold, tt |
 |---|---|---|---|
 | one reference pulse | 0.7 us | -0.227 V (ff_hot) | -0.459 V (80 ns of ground) |
-| burst of four 30/30/60 ns cycles | 2.0 us | -0.185 V (ff_hot) | -0.714 V (80 ns of ground) |
+| burst of four 30/30/60 ns cycles; on its later falls VDD forward-biases into NW beyond 0.3 V (Known limits) | 2.0 us | -0.185 V (ff_hot) | -0.714 V (80 ns of ground) |
 
 The figures come from the release benches (`benches/release_pulse.sp` and
 `benches/release_burst.sp`, boot, fls and ostack extracted, the rest
@@ -127,7 +127,9 @@ signoff/pulser.toml`. In test mode the sequencer holds S3 until TE falls.
 
 ## Absolute ratings as designed
 
-These are the limits that the design holds. No run was made beyond them.
+These are the limits that the design is built to. It does not hold two of
+them: the voltage across a MIM capacitor and the forward bias of a junction
+go beyond their limits (Known limits). No run was made beyond them.
 
 | Item | Limit | Note |
 |---|---|---|
@@ -146,7 +148,7 @@ Over the four corners (tt: 4.5 V, 27 C, VDD_LV 1.8 V; ss_cold: slow, 4.0 V,
 low) and, where a count of samples is given, fixed-seed mismatch samples.
 The stress figures are taken at 5.0 V at every corner with three reference
 pulses, a third-level pulse, doubled requests without charge, a two-level
-pulse and one test-mode pulse. The specification's limits are in the README's
+pulse and one test-mode pulse, and no burst. The specification's limits are in the README's
 results table. The table below comes from `make test` in the clean-clone CI
 run of commit 5d465e9.
 
@@ -164,13 +166,13 @@ run of commit 5d465e9.
 | Delay from I3 to the fall | 8.321 | 9.228 | 11.33 | ns | 4 corners, 40 samples | every block but nov extracted |
 | Supply phase at OUT (T1 = 30 ns) | 28.74 | 29.36 | 29.79 | ns | 4 corners, 40 samples | every block but nov extracted |
 | Doubled phase at OUT (T2 = 30 ns) | 29.7 | 30.58 | 30.58 | ns | 4 corners, 40 samples | every block but nov extracted |
-| Supply energy per reference pulse | 0.4999 | 0.5905 | 0.6803 | nJ | 4 corners, 40 samples | every block but nov extracted |
+| Supply energy per reference pulse | 0.4999 | 0.5905 | 0.6803 | nJ | 4 corners, 40 samples | every block but nov extracted; row energy not met: leaves out nov's wiring, since nov is simulated from its schematic with junction areas and no wire load; with the 0.50 pF of wiring of a drawn nov, extracted, the row read 0.6015 nJ at tt, over the 0.6 nJ limit (pulse bench by hand, decode and ls_hv then from their schematics) |
 | Charge from VDD per reference pulse | 125.1 | 131.3 | 135.8 | pC | 4 corners, 40 samples | every block but nov extracted |
 | Peak current from VDD in a reference pulse | 8.861 | 12.75 | 14.65 | mA | 4 corners, 40 samples | every block but nov extracted |
 | Largest gate voltage of any device, VDD 5.0 V | 5.183 | 5.189 | 5.195 | V | 4 corners | every block but nov extracted |
 | Largest junction or drain-source voltage, VDD 5.0 V | 9.27 | 9.341 | 9.4 | V | 4 corners | every block but nov extracted |
 | Largest voltage across a MIM capacitor, VDD 5.0 V | 5.027 | 5.029 | 5.031 | V | 4 corners | every block but nov extracted |
-| Largest forward bias of any junction, VDD 5.0 V | 0.3683 | 0.3709 | 0.3832 | V | 4 corners | every block but nov extracted |
+| Largest forward bias of a p+ into its n-well, an n+ into an isolated p-well or that p-well into its deep n-well, stress sequence, VDD 5.0 V | 0.3683 | 0.3709 | 0.3832 | V | 4 corners | every block but nov extracted |
 | CB below VSS, VDD 5.0 V | 0.1714 | 0.1766 | 0.1832 | V | 4 corners | every block but nov extracted |
 | Idle current from both supplies, 70 C | 0.006718 | 0.03993 | 0.3354 | uA | 4 corners | every block but nov extracted |
 | Supply screen's trip error | -1.068 | 0.4274 (median of 20) | 1.175 | % | 80 samples | tdiv, cmp extracted |
@@ -195,25 +197,25 @@ Each is the worst over the whole stress sequence at 5.0 V.
 | tt | Gate to any terminal | 5.189 V | xdut.xboot.x39 (g-d: xdut.g2b to xdut.xboot.gx) | 18035.3 ns |
 | tt | Junction or drain-source | 9.341 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19041.8 ns |
 | tt | Across a MIM | 5.029 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15093.5 ns |
-| tt | Forward bias | 0.3709 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12069.6 ns |
+| tt | Forward bias into a well | 0.3709 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12069.6 ns |
 | tt | CB below VSS | 0.1766 V | cb (0-cb: 0 to cb) | 18034.8 ns |
 | ss_cold | Gate to any terminal | 5.183 V | xdut.xboot.x39 (g-d: xdut.g2b to xdut.xboot.gx) | 18035.8 ns |
 | ss_cold | Junction or drain-source | 9.4 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19042.5 ns |
 | ss_cold | Across a MIM | 5.027 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15094.1 ns |
-| ss_cold | Forward bias | 0.3683 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 20200.5 ns |
+| ss_cold | Forward bias into a well | 0.3683 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 20200.5 ns |
 | ss_cold | CB below VSS | 0.1714 V | cb (0-cb: 0 to cb) | 18035.6 ns |
 | ss_hot | Gate to any terminal | 5.195 V | xdut.xboot.x15 (g-d: xdut.seton to xdut.cb) | 18035.5 ns |
 | ss_hot | Junction or drain-source | 9.39 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19043.9 ns |
 | ss_hot | Across a MIM | 5.029 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15094.3 ns |
-| ss_hot | Forward bias | 0.3832 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12071.2 ns |
+| ss_hot | Forward bias into a well | 0.3832 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12071.2 ns |
 | ss_hot | CB below VSS | 0.183 V | cb (0-cb: 0 to cb) | 18035.9 ns |
 | ff_hot | Gate to any terminal | 5.195 V | xdut.xboot.x15 (g-d: xdut.seton to xdut.cb) | 18034.2 ns |
 | ff_hot | Junction or drain-source | 9.27 V | xdut.xboot.x0 (b-0: xdut.xboot.nw to 0) | 19041.5 ns |
 | ff_hot | Across a MIM | 5.031 V | xdut.xboot.x2 (c0-c1: out to xdut.cb) | 15093.2 ns |
-| ff_hot | Forward bias | 0.3771 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12068.8 ns |
+| ff_hot | Forward bias into a well | 0.3771 V | xdut.xfls.x8 (s-b: xdut.gpb to out) | 12068.8 ns |
 | ff_hot | CB below VSS | 0.1832 V | cb (0-cb: 0 to cb) | 18034.7 ns |
 
-From the stress bench's post script (`benches/measure.py stress`) in the run folder of `signoff run signoff/pulser.toml`; every block but nov extracted (devices named x0, x1 and so on by Magic). Made by `make datasheet`.
+From the stress bench's post script (`benches/measure.py stress`) in the run folder of `signoff run signoff/pulser.toml`; every block but nov extracted (devices named x0, x1 and so on by Magic). The forward-bias figure reads p+ into n-wells, n+ into isolated p-wells and those p-wells into their deep n-wells; it reads no n+ into the grounded substrate, and the stress sequence runs no burst (see Known limits). Made by `make datasheet`.
 
 <!-- stress end -->
 
@@ -552,9 +554,9 @@ The plot is made by `make layout-plot`: boot at the top left, fls, ostack, decod
 
 ## Known limits
 
-Two rows of the specification are not met. Each stands in the sign-off's
-pending list as out of reach, printed with its best figure, after four
-recorded attempts and an analysis:
+Two rows of the specification are not met in the sign-off run. Each stands
+in the sign-off's pending list as out of reach, printed with its best
+figure, after four recorded attempts and an analysis:
 
 - Cf ends 27 to 32 mV over the MIM's 5.0 V range at the end of a
   third-level pulse at VDD 5.0 V (5.0315 V worst, ff_hot, stress bench).
@@ -562,13 +564,28 @@ recorded attempts and an analysis:
   through the charging chain, and MPa's turn-off adds its channel charge.
   Halving the chain's resistance doubles MPa's gate charge, so this topology
   has no single change that removes the excess.
-- A junction forward-biases by 0.37 to 0.38 V against the 0.3 V limit on
-  every fall from the doubled level: GPB lags CT while M1 drops CB, into the
-  latch PMOS's n-well. A smaller case stands beside it at ff_hot: VDD into
-  NW after the droop of a doubled phase (0.34 V). The comparator's worst
-  junction, 0.37 V before its vb was lowered, is now 0.24 V (stress run at
-  ff_hot in the CI run of commit b6d6b52, every junction read from its
-  waveforms).
+- Over the stress sequence, a p+ forward-biases into its n-well by 0.37 to
+  0.38 V against the 0.3 V limit on every fall from the doubled level: GPB
+  lags CT while M1 drops CB, into the latch PMOS's n-well. A smaller case
+  stands beside it at ff_hot: VDD into NW after the droop of a doubled phase
+  (0.34 V). The comparator's worst junction, 0.37 V before its vb was
+  lowered, is now 0.24 V (stress run at ff_hot in the CI run of commit
+  b6d6b52, every junction read from its waveforms).
+
+Two cases that the stress figure does not cover fail the 0.3 V limit too:
+
+- A burst of four cycles, which the operating conditions allow: on the
+  falls of its later cycles MPa's source (VDD) forward-biases into the
+  switched n-well NW far beyond 0.3 V.
+- On the fall, a node of XG1_N1, in nov's series NMOS stack that drives G1,
+  falls more than 0.3 V below VSS, so its n+ forward-biases into the
+  grounded substrate. The stress figure reads no n+ into the substrate.
+
+A third row, the energy per reference pulse, is met in the sign-off run
+only because nov is simulated there from its schematic with no wire load
+(0.5905 nJ at tt). With the 0.50 pF of wiring of a drawn nov, extracted, it
+read 0.6015 nJ at tt, over the 0.6 nJ limit (pulse bench by hand, decode and
+ls_hv then from their schematics), so it fails.
 
 The ground screen's flag is the inverse of CMP_OUT, so a comparator stuck low
 passes that screen; it fails the supply and doubled screens, so the part is

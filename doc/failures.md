@@ -560,3 +560,26 @@ that stage's PMOS kicked its output 0.38 V past VDD at 5.0 V (5.385 V on the
 next gate), and a gate load of 1 by 1 um only brought it to 5.31 V. nov stays
 simulated from its schematic until the delay element is reworked and nov is
 drawn with less wiring.
+
+## Documents claimed more than the runs showed (open)
+
+The README's results and the datasheet called the energy row met at
+0.5905 nJ, but that run simulates nov from its schematic with junction areas
+and no wire load, while the specification asks for estimated wire loads, and
+the drawn nov's 0.50 pF of wiring had already given 0.6015 nJ at tt (entry
+above). The failure was filed only under the drawn nov, a part not built, so
+the circuit as built read as passing. The datasheet also said the drive path
+was simulated with estimated wire loads, which held for no block of it: decode
+and ls_hv are extracted and nov carries none. The stress bench's forward-bias
+figure was called the largest of any junction, but it reads p+ into n-wells, n+
+into isolated p-wells and those p-wells into their deep n-wells, over a
+sequence with no burst. Two cases outside it fail the 0.3 V limit: on the later
+falls of a four-cycle burst VDD forward-biases into NW far beyond 0.3 V, and a
+node of XG1_N1 in nov's G1 stack falls more than 0.3 V below VSS, into the
+grounded substrate. Both fail; no run of this record holds either, so no
+figure is given for them.
+Fix, in the documents only: the energy row stands in `signoff/pending` under
+`spec:energy`, which the README's and datasheet's generators print as not met
+with its reason; the forward-bias figure names the junctions and the sequence
+it covers; the datasheet's Known limits, burst rows and absolute ratings say
+that these cases fail. The circuit is unchanged, so all three stay failing.
